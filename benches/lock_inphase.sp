@@ -1,0 +1,41 @@
+wiggle-ring lock bench from an in-phase start
+* ------------------------------------------------------------------------------
+* lock_inphase.sp      lock from all four rings in phase
+* ------------------------------------------------------------------------------
+* Runs 120 cycles for python3 -m edgetiming lock_inphase, which reads lock_inphase.raw.
+
+vvin vin_source 0 {vin}
+.include benches/include/supplies.inc
+
+.include cells/wr_clock.spice
+xip vin vref vss
++ tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
++ tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29
++ tap30 tap31 tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 wr_clock
+.include benches/include/tap_loads.inc
+
+.include benches/starts/ring_noise.inc
+.include benches/starts/inphase.inc
+
+.include benches/include/save_taps.inc
+.tran 5p 500n 0 10p
+
+.control
+* Stop as soon as tap 0 has risen 122 times, so slow corners run longer.
+stop when time > 305n
+run
+let edge_last = -1
+meas tran edge_last when v(tap0)=0.9 rise=122
+if edge_last < 0
+  delete all
+  stop when time > 400n
+  resume
+  meas tran edge_last when v(tap0)=0.9 rise=122
+  if edge_last < 0
+    delete all
+    resume
+  end
+end
+write lock_inphase.raw
+.endc
+.end

@@ -1,0 +1,47 @@
+wiggle-ring supply step bench: VIN square step while a whole test runs
+* ------------------------------------------------------------------------------
+* supply_step.sp      period deviation under a VIN step, test read from SO
+* ------------------------------------------------------------------------------
+* VIN steps 200 mV toward the middle of its range at 20 MHz while the test
+* mode runs once with WINDOW = 8 (python3 -m edgetiming supply_step reads
+* supply_step.raw).
+
+.param vin_step = {vin < 3.29 ? 0.2 : -0.2}
+vvin vin_source 0 pulse({vin} {vin + vin_step} 25n 1n 1n 24n 50n)
+.include benches/include/supplies.inc
+
+* ------------------------------------------------------------------------------
+* Test inputs through 50 ohm, 1 ns edges
+* ------------------------------------------------------------------------------
+vtest    test_source 0 pulse(0 {vdd} 10n 1n 1n 1u 2u)
+rtest    test_source test 50
+vref_clk ref_source  0 pulse(0 {vdd} 5n 1n 1n 9n 20n)
+rref_clk ref_source  ref_clk 50
+vtck     tck_source  0 pulse(0 {vdd} 2.5n 1n 1n 4n 10n)
+rtck     tck_source  tck 50
+
+* ------------------------------------------------------------------------------
+* The IP with its test logic as transistors and RTL
+* ------------------------------------------------------------------------------
+.include cells/wr_clock.spice
+.include cells/wr_test_ctrl_cosim.spice
+.include cells/wr_top.spice
+xip vin vref vddl vss test ref_clk tck
++ tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
++ tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29
++ tap30 tap31 tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 so done wr_top
+cso   so   vss 100f
+cdone done vss 100f
+
+.include benches/starts/ring_noise_top.inc
+.include benches/starts/near_top.inc
+
+.include benches/include/save_taps.inc
+.save v(so) v(tck) v(done) v(xip.xclock.vring)
+.tran 5p 420n 0 10p
+
+.control
+run
+write supply_step.raw
+.endc
+.end

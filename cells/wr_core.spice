@@ -1,0 +1,146 @@
+* ----------------------------------------------------------------------
+* wr_core.spice      four coupled 5-stage rings with links
+* ----------------------------------------------------------------------
+
+* ----------------------------------------------------------------------
+* ring stage
+* ----------------------------------------------------------------------
+.subckt wr_core_stage in out vring vss
+* L sets the 250 ps stage delay, W the mismatch and the P/N balance
+xn   out  in   vss   vss   sky130_fd_pr__nfet_01v8 w=0.80 l=0.34 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xp   out  in   vring vring sky130_fd_pr__pfet_01v8 w=4.80 l=0.34 ad=1.392 as=1.392 pd=10.18 ps=10.18
+.ends
+
+* ----------------------------------------------------------------------
+* links
+* ----------------------------------------------------------------------
+* Both kinds share the input and driver inverters, so a ring node sees the same
+* load from either. The middle element alone decides the polarity, and the
+* always-on transmission gate is sized to match the middle inverter's delay.
+
+.subckt wr_core_invert in out vring vss length=18
+* minimum input load on the ring node
+xn1  a    in   vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp1  a    in   vring vring sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
+* middle inverter
+xn2  b    a    vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp2  b    a    vring vring sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
+* driver on-resistance is small beside the resistor, which sets the strength
+xn3  c    b    vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp3  c    b    vring vring sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
+* estimated wire
+cwire c vss 3f
+xr   c out vss sky130_fd_pr__res_high_po_0p69 l={length}
+.ends
+
+.subckt wr_core_follow in out vring vss length=18
+* minimum input load on the ring node
+xn1  a    in   vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp1  a    in   vring vring sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
+* always-on pass gate in place of the middle inverter
+xn2  a    vring b     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp2  a    vss  b     vring sky130_fd_pr__pfet_01v8 w=0.60 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* driver on-resistance is small beside the resistor, which sets the strength
+xn3  c    b    vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp3  c    b    vring vring sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
+* estimated wire
+cwire c vss 3f
+xr   c out vss sky130_fd_pr__res_high_po_0p69 l={length}
+.ends
+
+* ----------------------------------------------------------------------
+* array
+* ----------------------------------------------------------------------
+.subckt wr_core vring vss n0_0 n0_1 n0_2 n0_3 n0_4 n1_0 n1_1 n1_2 n1_3 n1_4 n2_0 n2_1 n2_2 n2_3 n2_4 n3_0 n3_1 n3_2 n3_3 n3_4
+
+* rings
+xs00 n0_0 n0_1 vring vss wr_core_stage
+xs01 n0_1 n0_2 vring vss wr_core_stage
+xs02 n0_2 n0_3 vring vss wr_core_stage
+xs03 n0_3 n0_4 vring vss wr_core_stage
+xs04 n0_4 n0_0 vring vss wr_core_stage
+xs10 n1_0 n1_1 vring vss wr_core_stage
+xs11 n1_1 n1_2 vring vss wr_core_stage
+xs12 n1_2 n1_3 vring vss wr_core_stage
+xs13 n1_3 n1_4 vring vss wr_core_stage
+xs14 n1_4 n1_0 vring vss wr_core_stage
+xs20 n2_0 n2_1 vring vss wr_core_stage
+xs21 n2_1 n2_2 vring vss wr_core_stage
+xs22 n2_2 n2_3 vring vss wr_core_stage
+xs23 n2_3 n2_4 vring vss wr_core_stage
+xs24 n2_4 n2_0 vring vss wr_core_stage
+xs30 n3_0 n3_1 vring vss wr_core_stage
+xs31 n3_1 n3_2 vring vss wr_core_stage
+xs32 n3_2 n3_3 vring vss wr_core_stage
+xs33 n3_3 n3_4 vring vss wr_core_stage
+xs34 n3_4 n3_0 vring vss wr_core_stage
+
+* estimated wire
+cw00 n0_0 vss 2f
+cw01 n0_1 vss 2f
+cw02 n0_2 vss 2f
+cw03 n0_3 vss 2f
+cw04 n0_4 vss 2f
+cw10 n1_0 vss 2f
+cw11 n1_1 vss 2f
+cw12 n1_2 vss 2f
+cw13 n1_3 vss 2f
+cw14 n1_4 vss 2f
+cw20 n2_0 vss 2f
+cw21 n2_1 vss 2f
+cw22 n2_2 vss 2f
+cw23 n2_3 vss 2f
+cw24 n2_4 vss 2f
+cw30 n3_0 vss 2f
+cw31 n3_1 vss 2f
+cw32 n3_2 vss 2f
+cw33 n3_3 vss 2f
+cw34 n3_4 vss 2f
+
+* main links, ring r to ring r+1
+* resistor of 18 um sets the lock rate with margin over the skip links
+xm00 n0_0 n1_0 vring vss wr_core_invert length=18
+xm01 n0_1 n1_1 vring vss wr_core_invert length=18
+xm02 n0_2 n1_2 vring vss wr_core_invert length=18
+xm03 n0_3 n1_3 vring vss wr_core_invert length=18
+xm04 n0_4 n1_4 vring vss wr_core_invert length=18
+xm10 n1_0 n2_0 vring vss wr_core_invert length=18
+xm11 n1_1 n2_1 vring vss wr_core_invert length=18
+xm12 n1_2 n2_2 vring vss wr_core_invert length=18
+xm13 n1_3 n2_3 vring vss wr_core_invert length=18
+xm14 n1_4 n2_4 vring vss wr_core_invert length=18
+xm20 n2_0 n3_0 vring vss wr_core_invert length=18
+xm21 n2_1 n3_1 vring vss wr_core_invert length=18
+xm22 n2_2 n3_2 vring vss wr_core_invert length=18
+xm23 n2_3 n3_3 vring vss wr_core_invert length=18
+xm24 n2_4 n3_4 vring vss wr_core_invert length=18
+
+* closing links, ring 3 to ring 0 one stage over, not inverting
+xm30 n3_0 n0_1 vring vss wr_core_follow length=18
+xm31 n3_1 n0_2 vring vss wr_core_follow length=18
+xm32 n3_2 n0_3 vring vss wr_core_follow length=18
+xm33 n3_3 n0_4 vring vss wr_core_follow length=18
+xm34 n3_4 n0_0 vring vss wr_core_follow length=18
+
+* skip links, ring r to ring r+2 at half the main strength
+xk00 n0_0 n2_0 vring vss wr_core_follow length=36
+xk01 n0_1 n2_1 vring vss wr_core_follow length=36
+xk02 n0_2 n2_2 vring vss wr_core_follow length=36
+xk03 n0_3 n2_3 vring vss wr_core_follow length=36
+xk04 n0_4 n2_4 vring vss wr_core_follow length=36
+xk10 n1_0 n3_0 vring vss wr_core_follow length=36
+xk11 n1_1 n3_1 vring vss wr_core_follow length=36
+xk12 n1_2 n3_2 vring vss wr_core_follow length=36
+xk13 n1_3 n3_3 vring vss wr_core_follow length=36
+xk14 n1_4 n3_4 vring vss wr_core_follow length=36
+xk20 n2_0 n0_1 vring vss wr_core_invert length=36
+xk21 n2_1 n0_2 vring vss wr_core_invert length=36
+xk22 n2_2 n0_3 vring vss wr_core_invert length=36
+xk23 n2_3 n0_4 vring vss wr_core_invert length=36
+xk24 n2_4 n0_0 vring vss wr_core_invert length=36
+xk30 n3_0 n1_1 vring vss wr_core_invert length=36
+xk31 n3_1 n1_2 vring vss wr_core_invert length=36
+xk32 n3_2 n1_3 vring vss wr_core_invert length=36
+xk33 n3_3 n1_4 vring vss wr_core_invert length=36
+xk34 n3_4 n1_0 vring vss wr_core_invert length=36
+.ends wr_core

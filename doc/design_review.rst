@@ -1,0 +1,145 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst      faults found in the plan and what covers them
+.. ------------------------------------------------------------------------------
+
+==============================
+wiggle-ring design review
+==============================
+
+1 Review
+========
+
+The plan was reviewed before design work by reviewers who had no part in it
+and read only the requirements and the plan. They worked concrete cases
+through it by hand and reported only faults they could show. A second
+reading of the plan and the requirements found four more cases, which were
+checked against the design as built. Each fault is listed below with the
+test or run that covers it. A run named as pending is not built yet and has
+its row in signoff/pending.
+
+2 Findings
+==========
+
+The findings, their fixes and their coverage are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - P0
+     - Four identical inverting links close the loop only for ring offsets
+       that are multiples of 18 degrees modulo 36, so rings 0 and 2 share
+       their ten phases and at most 20 taps are distinct.
+     - serious
+     - The five closing links from ring 3 to ring 0 do not invert and land
+       one stage over, with their delay matched to the inverting links.
+     - Row function (steady.ordered_taps = 40) and row spacing at every
+       corner. The planted fault closing_link_inverts makes the closing
+       links invert and must fail row function in the faults check.
+   * - P1
+     - Equal rise and fall make H'(x+180) = -H'(x), so one reversed-rotation
+       solution is stable with main links alone. A reversed start never
+       locks, and 200 random starts can miss a basin of a few percent.
+     - serious
+     - Skip links from every node to ring r+2, which see 18 degrees in the
+       wanted mode and 198 degrees in both reversed modes.
+     - Rows lock_reversed and lock_random at every corner. The phase model
+       with H' and G' at the four uniform solutions and 200 random starts
+       (row model_random_lock) is pending.
+   * - P2
+     - Weak coupling turns ring frequency mismatch into a static link lag.
+       With a 12-cycle lock time and 0.2% frequency sigma the spacing sigma
+       is 0.83 LSB.
+     - serious
+     - Lock time constant at most 1.5 cycles, ring devices sized from the
+       kit's mismatch coefficients for at most 0.1% frequency sigma.
+     - Row spacing_mismatch (20 fixed-seed samples of bench steady).
+   * - P3
+     - Bench noise with no allowance in the per-cycle lock test keeps some
+       spacing over 0.25 LSB in a third of the cycles, so lock is never
+       confirmed.
+     - serious
+     - Static spacing budget 0.15 LSB with 0.1 LSB kept for noise, lock
+       judged on the 4-cycle mean spacing, steady measured over 16 cycles.
+     - Lock rows run with seeded device noise at the ring nodes. Bench
+       steady prints spacing_sigma_lsb. The edge code's tests hold a
+       spacing of 0.24 LSB locked and 0.26 LSB not locked.
+   * - P4
+     - The ring's falling edges sit (tpHL - tpLH)/2 off, which moves every
+       complement tap by up to 0.3 LSB between -40 and 125 C.
+     - serious
+     - Each tap cell starts with a replica of a ring stage that tracks the
+       rise-fall difference, with no trim.
+     - Row spacing at ss_hot, ss_cold and ff_cold. Bench steady prints
+       true_comp_offset_lsb.
+   * - P5
+     - A 1024-cycle window at 25 MHz lasts 41 us, about 20 hours of
+       transistor simulation, so the test mode is never shown on
+       transistors.
+     - moderate
+     - Parameter WINDOW (1024 on chip, 8 in ngspice), and one whole test at
+       REF_CLK 50 MHz and TCK 100 MHz read from SO in bench supply_step.
+     - Row test_mode (supply_step.test_ok) at every corner. The logic bench
+       of the 1024-cycle window is pending.
+   * - P6
+     - If neither the model nor the transistors lock, both report the run
+       length and the agreement error reads 0%.
+     - moderate
+     - The agreement figure is printed only when both lock.
+     - Pending with the phase model, which must carry a unit test with a
+       no-lock input that fails.
+   * - P7
+     - The CPU budget came to 39 to 48 minutes on 8 cores, with single runs
+       over 15 minutes.
+     - moderate
+     - ISF in one run, 120-cycle lock runs, the test-mode run merged into
+       supply_step, power-up without the transistor front end.
+     - Each CI time and the longest ngspice run are recorded in runs/.
+   * - P8
+     - 1 LSB at 640 MHz is 39.1 ps, and with 0.4 LSB of mismatch the least
+       spacing is 23.4 ps, under the 25 ps sampling-skew budget, so a good
+       part can be flagged.
+     - moderate
+     - Sampling clock skew plus tap-to-D spread at most 20 ps, balanced
+       sampling clock and equal tap routing.
+     - Pending: the flow's sampling spread and the logic bench's sampling
+       offsets.
+   * - S1
+     - The front end's transistor view has no routed skew. A flip-flop that
+       samples 80 ps after its neighbour splits 1.4% of the words, which a
+       WINDOW = 8 run passes 89% of the time and the 1024-word production
+       test rejects.
+     - serious
+     - Not built yet. The front end is to be placed and routed, and each
+       flip-flop's clock arrival minus tap arrival measured with extracted
+       wires at every corner, failing above 20 ps.
+     - Pending (sampling_skew).
+   * - S2
+     - The controller runs as RTL under co-simulation and draws no supply
+       current, so the ground bounce of its counters and shift register is
+       missing from bench supply_step.
+     - moderate
+     - A transistor stand-in for the controller's supply current, sized
+       from a transistor simulation of its synthesised netlist.
+     - Bench supply_step (row supply_step).
+   * - S3
+     - A 14-bit count wraps at REF_CLK 10 MHz and a 640 MHz ring (16384),
+       and a ring at 880 MHz reads as a good part at 240 MHz.
+     - serious
+     - The count has 15 bits and saturates at 32767, and SO shifts 16 bits.
+     - The edge code's test of a 16384 count. A logic bench case at 640 MHz
+       with REF_CLK 10 MHz is pending with the logic bench.
+   * - S4
+     - At power-up the OTA saturates and drives the follower's gate high,
+       and the rail can overshoot past 1.95 V while start_ns still passes.
+     - serious
+     - The regulator limits the gate's slew and feeds the rail slope
+       forward through the divider. Bench powerup prints no start_ns when
+       the rail peaks above 1.95 V.
+     - Row startup and row startup_overshoot (powerup.vring_peak_v at most
+       1.95 V) at every corner.

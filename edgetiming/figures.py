@@ -1,0 +1,183 @@
+# ------------------------------------------------------------------------------
+# figures.py      bench figures from the raw files
+# ------------------------------------------------------------------------------
+"""Print a bench's figures as `name = number` lines.
+
+Each bench deck writes BENCH.raw into its run folder, and the sign-off
+tool runs `python3 -m edgetiming BENCH` after it, with SIGNOFF_DIR set to
+that folder. A figure that cannot be computed is not printed, and the
+command exits non-zero with the reason.
+"""
+
+import argparse
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from . import edges as timing
+from .raw import RawError, transient
+from .shift import decode, expected_count, read_word, word_ok
+
+TAP_LEVEL = 0.9
+SETTLE_CYCLES = 14
+MEASURE_CYCLES = 16
+
+
+def emit(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}")
+
+
+def note(text):
+    print(f"# {text}")
+
+
+def logic_level():
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if vdd is None:
+        raise timing.EdgeError("SIGNOFF_VDD is not set, so the logic threshold is unknown")
+    return 0.5 * float(vdd)
+
+
+def window(tap0, settle, measure):
+    """Start and stop times of `measure` cycles after `settle` cycles of tap 0."""
+    if tap0.size < settle + measure + 1:
+        raise timing.EdgeError(f"tap 0 has {tap0.size} rising edges, "
+                               f"{settle + measure + 1} needed")
+    return tap0[settle], tap0[settle + measure]
+
+
+def report_offsets(edges, at_time, label):
+    offsets = timing.ring_offsets_deg(edges, at_time)
+    note(f"{label} ring offsets after ring 0 (deg): "
+         + " ".join(f"{value:.1f}" for value in offsets)
+         + "  (wanted 0 189 18 207)")
+
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+def steady(plot):
+    edges = timing.tap_edges(plot, TAP_LEVEL)
+    report_offsets(edges, 0.0, "start")
+    start, stop = window(edges[0], SETTLE_CYCLES, MEASURE_CYCLES)
+    cycles = timing.Cycles(edges, start, stop)
+
+    emit("freq_mhz", timing.frequency_mhz(cycles))
+    emit("ordered_taps", timing.ordered_taps(cycles), 3)
+    error, pair = timing.spacing_error_lsb(cycles)
+    note(f"worst spacing is tap {pair} to tap {(pair + 1) % timing.TAPS}")
+    emit("spacing_err_lsb", error)
+    emit("spacing_sigma_lsb", timing.spacing_sigma_lsb(cycles))
+    emit("true_comp_offset_lsb", timing.true_complement_offset_lsb(cycles))
+
+    time = plot["time"]
+    span = (time >= start) & (time <= stop)
+    power = plot["v(vin_source)"] * -plot["i(vvin)"]
+    emit("power_mw", 1e3 * np.trapezoid(power[span], time[span]) / (stop - start))
+
+
+def lock(plot):
+    edges = timing.tap_edges(plot, TAP_LEVEL)
+    report_offsets(edges, 0.0, "start")
+    cycles = timing.Cycles(edges)
+    cycle, reason = timing.lock_cycle(cycles)
+    note(reason)
+    if cycle is None:
+        raise timing.EdgeError("no lock figure: " + reason)
+    emit("lock_cycles", cycle, 4)
+
+
+def supply_step(plot, window_cycles=8, reference_hz=50e6):
+    edges = timing.tap_edges(plot, TAP_LEVEL)
+    start = edges[0][SETTLE_CYCLES] if edges[0].size > SETTLE_CYCLES else np.inf
+    emit("period_dev_pct", timing.period_deviation_pct(edges[0], start))
+
+    cycles = timing.Cycles(edges, start)
+    ring_hz = 1e6 * timing.frequency_mhz(cycles)
+    level = logic_level()
+    bits = read_word(plot["time"], plot["v(so)"], plot["v(tck)"], plot["v(done)"], level)
+    passed, count = decode(bits)
+    note(f"SO word: pass {passed}, count {count}, expected "
+         f"{expected_count(window_cycles, ring_hz, reference_hz):.2f}")
+    emit("test_ok", word_ok(bits, window_cycles, ring_hz, reference_hz), 2)
+
+
+def powerup(plot, ramp_end, peak_limit=1.95, settle_pct=1.0):
+    time = plot["time"]
+    rail = plot["v(xip.vring)"]
+    peak = float(np.max(rail))
+    emit("vring_peak_v", peak)
+
+    final = np.mean(rail[time >= time[-1] - 50e-9])
+    outside = np.nonzero(np.abs(rail - final) > settle_pct / 100.0 * final)[0]
+    settled = time[outside[-1] + 1] if outside.size else time[0]
+
+    edges = timing.tap_edges(plot, TAP_LEVEL)
+    swinging = []
+    for tap, times in enumerate(edges):
+        if times.size < 4:
+            raise timing.EdgeError(f"tap {tap} is not swinging at the end of the run")
+        gaps = np.diff(times)
+        long_gap = np.nonzero(gaps > 2.0 * np.median(gaps[-8:]))[0]
+        swinging.append(times[long_gap[-1] + 1] if long_gap.size else times[0])
+    running = max(swinging)
+
+    start_ns = 1e9 * (max(settled, running) - ramp_end)
+    note(f"rail settled {1e9 * (settled - ramp_end):.1f} ns and every tap swinging "
+         f"{1e9 * (running - ramp_end):.1f} ns after the ramp, peak {peak:.3f} V")
+    if peak > peak_limit:
+        note(f"no start_ns: the rail peaked at {peak:.3f} V, above {peak_limit} V")
+    else:
+        emit("start_ns", max(start_ns, 0.0))
+
+    reference = edges[0]
+    if reference.size < 6:
+        raise timing.EdgeError("too few cycles of tap 0 to judge the end of the run")
+    cycles = timing.Cycles(edges, reference[-5], reference[-1])
+    ordered = np.all(cycles.ordered(), axis=0)
+    spacing = np.mean(cycles.spacings(), axis=0)
+    good = ordered & (np.abs(spacing - 1.0) <= 0.25) & (np.abs(np.roll(spacing, 1) - 1.0) <= 0.25)
+    report_offsets(edges, reference[-5], "final")
+    emit("locked_taps", int(np.sum(good)), 3)
+
+
+BENCHES = {
+    "steady": steady,
+    "lock_inphase": lock,
+    "lock_reversed": lock,
+    "lock_random": lock,
+    "supply_step": supply_step,
+    "powerup": powerup,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m edgetiming")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--raw", help="raw file (default: BENCH.raw in $SIGNOFF_DIR)")
+    parser.add_argument("--ramp-end", type=float, default=100e-9,
+                        help="powerup: end of the VIN ramp in seconds")
+    arguments = parser.parse_args(argv)
+
+    if arguments.raw:
+        path = pathlib.Path(arguments.raw)
+    else:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            print("error: give --raw or set SIGNOFF_DIR", file=sys.stderr)
+            return 2
+        path = pathlib.Path(folder) / f"{arguments.bench}.raw"
+
+    try:
+        plot = transient(path)
+        if arguments.bench == "powerup":
+            powerup(plot, arguments.ramp_end)
+        else:
+            BENCHES[arguments.bench](plot)
+    except (RawError, timing.EdgeError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
