@@ -2,7 +2,8 @@ wiggle-ring lock bench from an in-phase start
 * ------------------------------------------------------------------------------
 * lock_inphase.sp      lock from all four rings in phase
 * ------------------------------------------------------------------------------
-* Runs 120 cycles for python3 -m edgetiming lock_inphase, which reads lock_inphase.raw.
+* Runs 60 cycles, which confirm a lock up to cycle 27, for
+* python3 -m edgetiming lock_inphase, which reads lock_inphase.raw.
 
 vvin vin_source 0 {vin}
 .include benches/include/supplies.inc
@@ -18,19 +19,19 @@ xip vin vref vss
 .include benches/starts/inphase.inc
 
 .include benches/include/save_taps.inc
-.tran 5p 500n 0 10p
+.tran 5p 260n 0 10p
 
 .control
-* Stop as soon as tap 0 has risen 122 times, so slow corners run longer.
-stop when time > 305n
+* Stop as soon as tap 0 has risen 62 times, so slow corners run longer.
+stop when time > 155n
 run
 let edge_last = -1
-meas tran edge_last when v(tap0)=0.9 rise=122
+meas tran edge_last when v(tap0)=0.9 rise=62
 if edge_last < 0
   delete all
-  stop when time > 400n
+  stop when time > 200n
   resume
-  meas tran edge_last when v(tap0)=0.9 rise=122
+  meas tran edge_last when v(tap0)=0.9 rise=62
   if edge_last < 0
     delete all
     resume

@@ -2,8 +2,10 @@ wiggle-ring power-up bench: VIN ramp to a settled rail and locked taps
 * ------------------------------------------------------------------------------
 * powerup.sp      start-up from a VIN ramp
 * ------------------------------------------------------------------------------
-* VIN ramps from 0 in 100 ns with VREF already up, and the run ends 500 ns
-* after the ramp (python3 -m edgetiming powerup reads powerup.raw).
+* VIN ramps from 0 in 100 ns with VREF already up, and the run ends 350 ns
+* after the ramp (python3 -m edgetiming powerup reads powerup.raw). The
+* last 50 ns give the settled rail, so a start later than 300 ns prints no
+* start_ns.
 
 vvin vin_source 0 pwl(0 0 100n {vin})
 .include benches/include/supplies.inc
@@ -19,7 +21,7 @@ xip vin vref vss
 
 .include benches/include/save_taps.inc
 .save v(xip.vring)
-.tran 5p 600n 0 10p
+.tran 5p 450n 0 10p
 
 .control
 run

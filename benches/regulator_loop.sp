@@ -95,6 +95,11 @@ echo "ring_current_ma = $&ring_ima"
 * ------------------------------------------------------------------------------
 * Loop gain
 * ------------------------------------------------------------------------------
+* The ring's own supply is switched off first: an oscillator has no DC
+* solution, and the AC runs need one. The regulator sees the ring only
+* through gringload and iringload from here on.
+alter vrailset dc = 0
+
 * The break resistor is opened so that vinject alone joins tap and fb.
 let gload = ring_g_ms*1e-3
 let iload = ring_ima*1e-3 - gload*1.8

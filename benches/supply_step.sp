@@ -4,7 +4,8 @@ wiggle-ring supply step bench: VIN square step while a whole test runs
 * ------------------------------------------------------------------------------
 * VIN steps 200 mV toward the middle of its range at 20 MHz while the test
 * mode runs once with WINDOW = 8 (python3 -m edgetiming supply_step reads
-* supply_step.raw).
+* supply_step.raw). TEST rises at 2 ns, the window runs from about 66 to
+* 226 ns, DONE rises near 308 ns and the last SO bit is sampled at 463 ns.
 
 .param vin_step = {vin < 3.29 ? 0.2 : -0.2}
 vvin vin_source 0 pulse({vin} {vin + vin_step} 25n 1n 1n 24n 50n)
@@ -13,7 +14,7 @@ vvin vin_source 0 pulse({vin} {vin + vin_step} 25n 1n 1n 24n 50n)
 * ------------------------------------------------------------------------------
 * Test inputs through 50 ohm, 1 ns edges
 * ------------------------------------------------------------------------------
-vtest    test_source 0 pulse(0 {vdd} 10n 1n 1n 1u 2u)
+vtest    test_source 0 pulse(0 {vdd} 1.5n 1n 1n 1u 2u)
 rtest    test_source test 50
 vref_clk ref_source  0 pulse(0 {vdd} 5n 1n 1n 9n 20n)
 rref_clk ref_source  ref_clk 50
@@ -25,6 +26,7 @@ rtck     tck_source  tck 50
 * ------------------------------------------------------------------------------
 .include cells/wr_clock.spice
 .include cells/wr_test_ctrl_cosim.spice
+.include cells/wr_test_ctrl_load.spice
 .include cells/wr_top.spice
 xip vin vref vddl vss test ref_clk tck
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
@@ -38,7 +40,7 @@ cdone done vss 100f
 
 .include benches/include/save_taps.inc
 .save v(so) v(tck) v(done) v(xip.xclock.vring)
-.tran 5p 420n 0 10p
+.tran 5p 470n 0 10p
 
 .control
 run

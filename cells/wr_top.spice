@@ -19,6 +19,11 @@ xctrl  vddl vss test ref_clk tck smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 smp8 sm
 + smp11 smp12 smp13 smp14 smp15 smp16 smp17 smp18 smp19 smp20 smp21 smp22 smp23 smp24
 + smp25 smp26 smp27 smp28 smp29 smp30 smp31 smp32 smp33 smp34 smp35 smp36 smp37 smp38
 + smp39 div4 en so done wr_test_ctrl
++ vddl_nominal={vdd}
+
+* The controller runs as RTL, so this stand-in draws its supply current
+* from VDDL at each REF_CLK, TCK and DIV4 edge.
+xctrl_load vddl vss ref_clk tck div4 wr_test_ctrl_load
 
 * tap routing to the front end (estimated wire)
 cwire0  tap0  vss 10f

@@ -87,7 +87,12 @@ def lock(plot):
     note(reason)
     if cycle is None:
         raise timing.EdgeError("no lock figure: " + reason)
-    emit("lock_cycles", cycle, 4)
+
+    # counted in whole periods from the start of the run, because the
+    # first edge of tap 0 after a forced start is not always a clean one
+    elapsed = cycles.begin[cycle] / np.mean(cycles.period)
+    note(f"the first locked cycle starts {1e9 * cycles.begin[cycle]:.2f} ns into the run")
+    emit("lock_cycles", int(np.ceil(elapsed - 1e-9)), 4)
 
 
 def supply_step(plot, window_cycles=8, reference_hz=50e6):

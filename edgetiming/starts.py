@@ -25,9 +25,9 @@ RANDOM_SEED = 20261219
 
 # trrandom sigma of each ring node's noise current, in amperes: a ring stage
 # gives 3.7e-24 A^2/Hz at its switching point (.noise, tt), and sqrt(S / 2 step)
-# holds that density up to 10 GHz
-NOISE_SIGMA = 0.19e-6
-NOISE_STEP = 50e-12
+# holds that density up to 5 GHz
+NOISE_SIGMA = 0.136e-6
+NOISE_STEP = 100e-12
 
 # the ring nodes inside the benches' IP instance
 INSTANCES = {"": "xip", "_top": "xip.xclock"}

@@ -58,10 +58,24 @@ module wr_test_ctrl_cosim #(
     output logic done
 );
 
+    // d_cosim sets the inputs before any process waits on them, so a
+    // TEST held low from time zero makes no edge and every flop stays
+    // unknown. A 1 ps pulse at start clears them, as the level-sensitive
+    // reset of the silicon would.
+    logic [1:0] start = 2'b00;
+    logic       test_held;
+
+    initial begin
+        #1 start = 2'b01;
+        #1 start = 2'b11;
+    end
+
+    assign test_held = start[1] ? test : !start[0];
+
     wr_test_ctrl #(
         .WINDOW (WINDOW)
     ) ctrl (
-        .test    (test),
+        .test    (test_held),
         .ref_clk (ref_clk),
         .tck     (tck),
         .smp     ({smp39, smp38, smp37, smp36, smp35, smp34, smp33, smp32, smp31, smp30,

@@ -25,6 +25,7 @@ module wr_test_front (
     localparam int LEAVES   = TAPS / BRANCHES;
 
     wire [TAPS-1:0]     tap_buffered;
+    wire [TAPS-1:0]     tap_twin;
     wire                sample_root;
     wire [BRANCHES-1:0] sample_clock;
     wire                prescale_clock;
@@ -37,12 +38,23 @@ module wr_test_front (
     // Tap inputs
     // ==============================================================
 
-    // One minimum buffer per tap is the only load on the ring taps
+    // tap buffers
     for (genvar i = 0; i < TAPS; i++) begin : input_stage
         sky130_fd_sc_hd__buf_1 buffer (
             `WR_POWER
             .A (tap[i]),
             .X (tap_buffered[i])
+        );
+    end
+
+    // Every buffered tap drives a flop and one more buffer. Only the
+    // second buffer of tap 0 is used (it clocks the prescaler), and
+    // the others load their taps alike, so that no tap is late.
+    for (genvar i = 0; i < TAPS; i++) begin : twin_stage
+        sky130_fd_sc_hd__buf_1 twin (
+            `WR_POWER
+            .A (tap_buffered[i]),
+            .X (tap_twin[i])
         );
     end
 
@@ -90,7 +102,7 @@ module wr_test_front (
     // and stops on whole pulses.
     sky130_fd_sc_hd__dlclkp_1 prescale_gate (
         `WR_POWER
-        .CLK  (tap_buffered[0]),
+        .CLK  (tap_twin[0]),
         .GATE (en),
         .GCLK (prescale_clock)
     );

@@ -66,7 +66,18 @@ def test_lock_figure_from_a_locked_train(tmp_path, capsys):
     path = tmp_path / "lock_random.raw"
     tap_raw(path, tap_times(40, PERIOD), 40 * PERIOD + 1e-9)
     code, values = figures_of(capsys, ["lock_random", "--raw", str(path)])
-    assert code == 0 and values["lock_cycles"] == 0
+    # the first edge of tap 0 is at 1 ns, 0.4 of a period into the run
+    assert code == 0 and values["lock_cycles"] == 1
+
+
+def test_lock_is_counted_from_the_start_of_the_run(tmp_path, capsys):
+    path = tmp_path / "lock_random.raw"
+    times = tap_times(60, PERIOD)
+    for tap in range(2, 40, 2):
+        times[tap][:10], times[tap - 1][:10] = times[tap - 1][:10].copy(), times[tap][:10].copy()
+    tap_raw(path, [np.sort(tap) for tap in times], 60 * PERIOD + 1e-9)
+    code, values = figures_of(capsys, ["lock_random", "--raw", str(path)])
+    assert code == 0 and values["lock_cycles"] == 11
 
 
 def test_missing_signoff_dir_is_an_error(monkeypatch, capsys):
