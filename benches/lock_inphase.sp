@@ -18,22 +18,28 @@ xip vin vref vss
 .include benches/starts/ring_noise.inc
 .include benches/starts/inphase.inc
 
-.include benches/include/save_taps.inc
 .tran 5p 260n 0 10p
 
 .control
 * Stop as soon as tap 0 has risen 62 times, so slow corners run longer.
+* The stops are made before the saves, so they are debug entries 1 and up,
+* and deleting one leaves the save list as it is.
 stop when time > 155n
+stop when time > 200n
+save v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9)
+save v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) v(tap15) v(tap16) v(tap17) v(tap18)
+save v(tap19) v(tap20) v(tap21) v(tap22) v(tap23) v(tap24) v(tap25) v(tap26) v(tap27)
+save v(tap28) v(tap29) v(tap30) v(tap31) v(tap32) v(tap33) v(tap34) v(tap35) v(tap36)
+save v(tap37) v(tap38) v(tap39)
 run
 let edge_last = -1
 meas tran edge_last when v(tap0)=0.9 rise=62
 if edge_last < 0
-  delete all
-  stop when time > 200n
+  delete 1
   resume
   meas tran edge_last when v(tap0)=0.9 rise=62
   if edge_last < 0
-    delete all
+    delete 2
     resume
   end
 end

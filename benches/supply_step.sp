@@ -5,7 +5,9 @@ wiggle-ring supply step bench: VIN square step while a whole test runs
 * VIN steps 200 mV toward the middle of its range at 20 MHz while the test
 * mode runs once with WINDOW = 8 (python3 -m edgetiming supply_step reads
 * supply_step.raw). TEST rises at 2 ns, the window runs from about 66 to
-* 226 ns, DONE rises near 308 ns and the last SO bit is sampled at 463 ns.
+* 226 ns, DONE rises near 299 ns and the last SO bit is sampled at 377 ns.
+* TCK runs at 200 MHz, twice the tester's nominal rate, to keep this, the
+* longest run, within the CI time.
 
 .param vin_step = {vin < 3.29 ? 0.2 : -0.2}
 vvin vin_source 0 pulse({vin} {vin + vin_step} 25n 1n 1n 24n 50n)
@@ -18,7 +20,7 @@ vtest    test_source 0 pulse(0 {vdd} 1.5n 1n 1n 1u 2u)
 rtest    test_source test 50
 vref_clk ref_source  0 pulse(0 {vdd} 5n 1n 1n 9n 20n)
 rref_clk ref_source  ref_clk 50
-vtck     tck_source  0 pulse(0 {vdd} 2.5n 1n 1n 4n 10n)
+vtck     tck_source  0 pulse(0 {vdd} 1n 1n 1n 1.5n 5n)
 rtck     tck_source  tck 50
 
 * ------------------------------------------------------------------------------
@@ -40,7 +42,7 @@ cdone done vss 100f
 
 .include benches/include/save_taps.inc
 .save v(so) v(tck) v(done) v(xip.xclock.vring)
-.tran 5p 470n 0 10p
+.tran 5p 380n 0 10p
 
 .control
 run

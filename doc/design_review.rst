@@ -83,7 +83,7 @@ The findings, their fixes and their coverage are given in the following table.
        transistors.
      - moderate
      - Parameter WINDOW (1024 on chip, 8 in ngspice), and one whole test at
-       REF_CLK 50 MHz and TCK 100 MHz read from SO in bench supply_step.
+       REF_CLK 50 MHz read from SO in bench supply_step.
      - Row test_mode (supply_step.test_ok) at every corner. The logic bench
        of the 1024-cycle window is pending.
    * - P6
@@ -97,8 +97,12 @@ The findings, their fixes and their coverage are given in the following table.
      - The CPU budget came to 39 to 48 minutes on 8 cores, with single runs
        over 15 minutes.
      - moderate
-     - ISF in one run, 120-cycle lock runs, the test-mode run merged into
-       supply_step, power-up without the transistor front end.
+     - ISF in one run, the test-mode run merged into supply_step, power-up
+       without the transistor front end. Simulation ran at about 4 s per
+       ns for the 830-transistor clock, so the lock runs were cut to 60
+       cycles (a lock after about cycle 27 prints no figure and fails its
+       row), power-up ends 350 ns after the ramp, and supply_step shifts
+       SO out at TCK 200 MHz.
      - Each CI time and the longest ngspice run are recorded in runs/.
    * - P8
      - 1 LSB at 640 MHz is 39.1 ps, and with 0.4 LSB of mismatch the least

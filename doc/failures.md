@@ -2,6 +2,33 @@
 
 Each entry is a design failure met while building the IP, with its cause and its fix.
 
-## 1. Bench run time with device noise
+## 1. Ring and taps
 
-The first steady bench with seeded device noise took 56 s for 20 ns of a 600-transistor stand-in, against 22 s without noise. The trrandom sources stepped every 10 ps, and each step is a breakpoint that cuts the time step. The noise sources now step every 50 ps, with the sigma taken from the ring stage's noise density for that step, and the same run took 30 s.
+1. The first tap cell put the always-on pass gate straight after the ring-stage replica, so only the complement path sharpened the replica's slow edge, and the true path ran 23 ps (0.33 LSB) late. Both paths now start with the same inverter, and the pass gate follows it.
+2. A ring P/N ratio of 2.5 with weak PMOS devices in the link drivers gave a ring duty error of -0.8 to -1.1 LSB that differed from ring to ring. The link inverters now have P/N 3 and the ring stage P/N 6.
+3. A MOSFET width of 0.30 um lies outside the kit's model bins, and ngspice stopped with an empty netlist. Every device is now at least 0.42 um wide.
+4. In the ring mismatch runs, `.param MC_MM_SWITCH=1` placed before the kit's `.lib` section did nothing, because the section sets it back to 0, and every seed gave the same result. The parameter must follow the `.lib` line.
+
+## 2. Regulator
+
+1. A thick-oxide NMOS bias diode needs 1.16 V at 10 uA at ss_cold, against the 1.2 V reference, so the bias collapsed. The diode and its mirror are native devices (about 0.35 V), so the current follows the bias resistor.
+2. A narrow g5v0d10v5 PMOS input pair needs 1.56 V of source-gate voltage at ss_cold, which left 0.24 V for the tail at VIN = 3.0 V. The pair is now 40 um by 1 um, with split tails and a degeneration resistor between them that costs no DC drop.
+3. The first cut overshot to 1.986 V at power-up at tt, because the follower's gate slewed at about 22 mV/ns. A 2 pF Miller capacitor and a 3.2 pF gate capacitor cut the slew to about 10 mV/ns, and a 0.45 pF capacitor across the top divider resistor feeds the rail slope forward.
+4. A feed-forward capacitor of 1 pF or more left a slow tail at ss_hot, and settling passed 300 ns. The capacitor stays at 0.45 pF, and the loop's gm was raised with a 16 kOhm degeneration resistor instead.
+5. The loop bench's AC runs found no operating point, because the ring core, powered beside the regulator for its load measurement, is an oscillator with no DC solution. The bench now switches the ring's own supply off before the AC runs, and the regulator sees the ring only as its measured conductance and current.
+
+## 3. Test logic
+
+1. Tap 0 was sampled 24 ps later than the others, because the prescaler's clock-gate pin (4.15 fF) loaded only tap 0's input buffer. Every buffered tap now drives a second buffer, and tap 0's clocks the prescaler.
+2. The controller stayed unknown under co-simulation and EN never rose. Icarus sets the inputs before any process waits on them, so a TEST held low from time zero gives no edge for the asynchronous reset. The co-simulation top pulses TEST in its first 2 ps.
+3. Yosys's write_spice names the bits of a `[0:39]` vector by offset, which reversed the names against the indices and wired the prescaler to tap 39. The ranges are now descending.
+4. write_spice wrote the top module as a bare netlist with no `.subckt` line. The make rule clears the top attribute before writing.
+5. Synthesis of the controller for its supply-current measurement mapped to the kit's low-power isolation cells (lpflow). Those cells are excluded from mapping.
+6. A clkbuf_1 input cell in the controller's supply-current stand-in slowed its branch drivers and widened the TCK and REF_CLK falling-edge pulses by 33 to 72%. A clkbuf_4 input cell, with the same 2.1 fF pin, replaced it.
+
+## 4. Benches
+
+1. The first steady bench with seeded device noise took 56 s for 20 ns of a 600-transistor circuit, against 22 s without noise, because every trrandom step is a breakpoint that cuts the time step. The noise sources now step every 100 ps, with the sigma set from the ring stage's noise density for that step.
+2. The lock benches ran 120 cycles and did not finish within 45 minutes at tt on a loaded machine. They now run 60 cycles, which confirm a lock up to about cycle 27 and keep CI within its time.
+3. With the planted closing-link fault, the steady bench stopped at 17 ns with a time step too small at the VREF feed, a lightly damped node between the 1 nH feed and the OTA's input. Gear integration ran the same case to the end (ordered_taps 20, spacing error 2.1 LSB) but cost 40% more time. With reltol = 2e-3, trapezoidal integration passed the same point in a 22 ns run, and all benches now use that setting.
+4. The regulator loop bench's two 35 ns transients held too few ring periods at ss_hot's low rail, where the twelfth rising edge of a ring node comes at about 39 ns, so the bench printed no figure there. The transients now run 50 ns.
