@@ -3,11 +3,11 @@ wiggle-ring supply step bench: VIN square step while a whole test runs
 * supply_step.sp      period deviation under a VIN step, test read from SO
 * ------------------------------------------------------------------------------
 * VIN steps 200 mV toward the middle of its range at 20 MHz while the test
-* mode runs once with WINDOW = 8 (python3 -m edgetiming supply_step reads
+* mode runs once with WINDOW = 4 (python3 -m edgetiming supply_step reads
 * supply_step.raw). TEST rises at 2 ns, the window runs from about 66 to
-* 226 ns, DONE rises near 299 ns and the last SO bit is sampled at 377 ns.
-* TCK runs at 200 MHz, twice the tester's nominal rate, to keep this, the
-* longest run, within the CI time.
+* 146 ns, DONE rises near 219 ns and the last SO bit is sampled at 297 ns.
+* WINDOW = 4 and TCK at 200 MHz, twice the tester's nominal rate, keep this,
+* the longest run, within the CI time.
 
 .param vin_step = {vin < 3.29 ? 0.2 : -0.2}
 vvin vin_source 0 pulse({vin} {vin + vin_step} 25n 1n 1n 24n 50n)
@@ -42,7 +42,7 @@ cdone done vss 100f
 
 .include benches/include/save_taps.inc
 .save v(so) v(tck) v(done) v(xip.xclock.vring)
-.tran 5p 380n 0 10p
+.tran 5p 305n 0 10p
 
 .control
 run

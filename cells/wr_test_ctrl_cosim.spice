@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------
 * wr_test_ctrl_cosim.spice  test controller as Icarus co-simulation
 * ------------------------------------------------------------------
-* Needs make logic-cosim (WINDOW = 8) and sky130_fd_sc_hd.spice
+* Needs make logic-cosim (WINDOW = 4) and sky130_fd_sc_hd.spice
 
 .subckt wr_test_ctrl vddl vss test ref_clk tck
 + smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 smp8 smp9 smp10 smp11 smp12 smp13 smp14 smp15 smp16 smp17 smp18 smp19

@@ -16,7 +16,33 @@ wiggle-ring is a transistor-level multiphase clock IP on SKY130 for the high-res
 
 ## 1 Results
 
-RESULTS_TABLE
+The figures below are on the schematic (the core is not drawn yet), from the `signoff run` of CI on commit cde5ae7, except where the run is named. Limits are the specification's.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| freq (MHz) | 240 to 640 | 387.3 | 313.9 | 348.8 | 470.9 |
+| spacing (LSB) | at most 0.25 | 0.091 | 0.099 | 0.150 | 0.126 |
+| function (ordered taps) | 40 | 40 | 40 | 40 | 40 |
+| power (mW) | at most 6, tt only | 5.76 | | | |
+| lock_inphase (cycles) | at most 150 | 2 | 2 | 2 | 2 |
+| lock_reversed (cycles) | at most 150 | 2 | 2 | 2 | 2 |
+| lock_random (cycles) | at most 150 | 1 | 1 | no figure (1) | 1 |
+| startup (ns) | at most 500 | 207.4 | 224.5 | 244.2 | no figure (1) |
+| startup_overshoot, own row (V) | at most 1.95 | 1.850 | 1.794 | 1.846 | no figure (1) |
+| function_powerup (taps) | 40, tt only | 40 | | | |
+| reg_phase_margin (deg) | at least 45 | 73.8 | 74.0 (2) | 78.2 | 73.1 |
+| reg_gain_margin (dB) | at least 10 | 15.7 | 15.5 (2) | 17.0 | 15.9 |
+| supply_step (%) | at most 2 | SUPPLY_TT | SUPPLY_SH | SUPPLY_SC | SUPPLY_FC |
+| test_mode (pass) | 1 | TEST_TT | TEST_SH | TEST_SC | TEST_FC |
+
+The fixed-seed mismatch run of bench steady (20 samples at tt) gave a worst spacing error from 0.27 to 0.52 LSB, and 8 of the 20 samples exceed the 0.4 LSB limit of row spacing_mismatch, which is open. The phase model, the jitter estimate, the logic bench, the reset test and the OpenROAD flow are not built yet, so their rows are open.
+
+Notes to the table:
+
+1. ngspice stopped with a time step too small at the VIN feed (the node between the 1 nH package inductor and its 0.2 ohm), at 130 ns in lock_random at ss_cold and at 416 ns in powerup at ff_cold, so these runs give no figure and the rows are open.
+2. From `signoff sim` of bench regulator_loop at ss_hot on the next commit, whose transients are 50 ns long. The 35 ns transients of commit cde5ae7 held too few ring periods at ss_hot and gave no figure.
+
+Bench steady also prints the cycle-to-cycle spacing sigma (0.004 to 0.010 LSB over the four corners) and the mean true-to-complement offset (-0.10 to +0.05 LSB).
 
 ## 2 Running it
 
