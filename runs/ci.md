@@ -1,0 +1,16 @@
+# CI and run times
+
+Each entry gives the commit, the machine, the wall time of `.ci/run` and the longest single ngspice run. Times come from the run's own logs.
+
+## 1. Commit cde5ae7
+
+`.ci/run` ran once on a clean clone with an empty HOME, on this project's 8-core machine, starting 21:55 (UTC, 2026-12-19). Other simulations shared the machine for parts of the run (up to two more ngspice processes), so these times are somewhat long.
+
+| Stage | Wall time |
+|---|---|
+| build of the logic views and the edge code's tests | about 1 min |
+| steady (4 corners and 20 mismatch samples) and the three lock benches (4 corners each) | about 26 min, from 21:55 to 22:21 |
+| supply_step at 4 corners, the longest run | SUPPLY_WALL |
+| whole `.ci/run` | CI_WALL |
+
+The supply_step deck of that commit ran WINDOW = 8 with TCK at 100 MHz for 470 ns. The next commits cut it to WINDOW = 4, TCK 200 MHz and 305 ns, and regulator_loop's transients grew from 35 to 50 ns, so their CI time was not measured in this session.
