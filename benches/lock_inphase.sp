@@ -2,7 +2,7 @@ wiggle-ring lock bench from an in-phase start
 * ------------------------------------------------------------------------------
 * lock_inphase.sp      lock from all four rings in phase
 * ------------------------------------------------------------------------------
-* Runs 60 cycles, which confirm a lock up to cycle 27, for
+* Runs 40 cycles, which confirm a lock up to about cycle 7, for
 * python3 -m edgetiming lock_inphase, which reads lock_inphase.raw.
 
 vvin vin_source 0 {vin}
@@ -18,14 +18,14 @@ xip vin vref vss
 .include benches/starts/ring_noise.inc
 .include benches/starts/inphase.inc
 
-.tran 5p 260n 0 10p
+.tran 5p 180n 0 10p
 
 .control
-* Stop as soon as tap 0 has risen 62 times, so slow corners run longer.
+* Stop as soon as tap 0 has risen 42 times, so slow corners run longer.
 * The stops are made before the saves, so they are debug entries 1 and up,
 * and deleting one leaves the save list as it is.
-stop when time > 155n
-stop when time > 200n
+stop when time > 105n
+stop when time > 135n
 save v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9)
 save v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) v(tap15) v(tap16) v(tap17) v(tap18)
 save v(tap19) v(tap20) v(tap21) v(tap22) v(tap23) v(tap24) v(tap25) v(tap26) v(tap27)
@@ -33,11 +33,11 @@ save v(tap28) v(tap29) v(tap30) v(tap31) v(tap32) v(tap33) v(tap34) v(tap35) v(t
 save v(tap37) v(tap38) v(tap39)
 run
 let edge_last = -1
-meas tran edge_last when v(tap0)=0.9 rise=62
+meas tran edge_last when v(tap0)=0.9 rise=42
 if edge_last < 0
   delete 1
   resume
-  meas tran edge_last when v(tap0)=0.9 rise=62
+  meas tran edge_last when v(tap0)=0.9 rise=42
   if edge_last < 0
     delete 2
     resume

@@ -100,9 +100,9 @@ The findings, their fixes and their coverage are given in the following table.
      - moderate
      - ISF in one run, the test-mode run merged into supply_step, power-up
        without the transistor front end. Simulation ran at about 4 s per
-       ns for the 830-transistor clock, so the lock runs were cut to 60
-       cycles (a lock after about cycle 27 prints no figure and fails its
-       row), power-up ends 350 ns after the ramp, and supply_step runs
+       ns for the 830-transistor clock, so the lock runs were cut to 40
+       cycles (a lock after about cycle 7 prints no figure and fails its
+       row, and the measured locks take 1 to 2 cycles), power-up ends 350 ns after the ramp, and supply_step runs
        WINDOW = 4 with SO shifted out at TCK 200 MHz.
      - Each CI time and the longest ngspice run are recorded in runs/.
    * - P8

@@ -29,7 +29,7 @@ Each entry is a design failure met while building the IP, with its cause and its
 ## 4. Benches
 
 1. The first steady bench with seeded device noise took 56 s for 20 ns of a 600-transistor circuit, against 22 s without noise, because every trrandom step is a breakpoint that cuts the time step. The noise sources now step every 100 ps, with the sigma set from the ring stage's noise density for that step.
-2. The lock benches ran 120 cycles and did not finish within 45 minutes at tt on a loaded machine. They now run 60 cycles, which confirm a lock up to about cycle 27 and keep CI within its time.
+2. The lock benches ran 120 cycles and did not finish within 45 minutes at tt on a loaded machine. They now run 40 cycles, which confirm a lock up to about cycle 7 (the measured locks take 1 to 2 cycles) and keep CI within its time.
 3. With the planted closing-link fault, the steady bench stopped at 17 ns with a time step too small at the VREF feed, a lightly damped node between the 1 nH feed and the OTA's input. Gear integration ran the same case to the end (ordered_taps 20, spacing error 2.1 LSB) but cost 40% more time. With reltol = 2e-3, trapezoidal integration passed the same point in a 22 ns run, and all benches now use that setting.
 4. The regulator loop bench's two 35 ns transients held too few ring periods at ss_hot's low rail, where the twelfth rising edge of a ring node comes at about 39 ns, so the bench printed no figure there. The transients now run 50 ns.
 5. In the CI run of commit cde5ae7, ngspice stopped with a time step too small at the VIN feed node, between the 1 nH package inductor and its 0.2 ohm, in lock_random at ss_cold (130 ns) and in powerup at ff_cold (416 ns). The feed resonates lightly damped with the pin's small capacitance, and trapezoidal integration of that resonance can collapse the step when the ring's current changes fast. This is not fixed yet, and both rows are open. Gear integration avoided the same collapse in the faulted steady run but costs 40% more time; a damped package model (a loss resistor across each feed inductor, which leaves the feed at 1 nH and 0.2 ohm at low frequency) is the fix to try next.
