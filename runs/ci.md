@@ -13,6 +13,6 @@ Each entry gives the commit, the machine, the wall time of `.ci/run` and the lon
 | supply_step at 4 corners, the longest run (470 ns each) | started 22:21, still running at 23:40, over 75 CPU-minutes each |
 | whole `.ci/run` | not finished when the session ended (after 23:40), so its verdict was not seen |
 
-The supply_step deck of that commit ran WINDOW = 8 with TCK at 100 MHz for 470 ns. The next commits cut it to WINDOW = 4, TCK 200 MHz and 305 ns, and regulator_loop's transients grew from 35 to 50 ns, so their CI time was not measured in this session. From the rate above, the 305 ns run should take about 60 to 70 minutes on a loaded machine, and the whole CI about 100 to 110 minutes, against its 120-minute limit. A `signoff sim` of the 380 ns version (TCK 200 MHz, WINDOW = 8) at tt was also still running at 23:40.
+The supply_step deck of that commit ran WINDOW = 8 with TCK at 100 MHz for 470 ns. The next commits cut it to WINDOW = 4, TCK 200 MHz and 305 ns, the lock runs were cut from 60 to 40 cycles, and regulator_loop's transients grew from 35 to 50 ns, so their CI time was not measured in this session. From the rate above, the 305 ns run should take about 60 to 70 minutes on a loaded machine, and the whole CI about 100 to 110 minutes, against its 120-minute limit. A `signoff sim` of the 380 ns version (TCK 200 MHz, WINDOW = 8) at tt was also still running at 23:40.
 
 Steady took 5 to 6 minutes a run and the lock benches 9 to 12 minutes a run, from the logs of the same CI run.
