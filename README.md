@@ -32,8 +32,8 @@ The figures below are on the schematic (the core is not drawn yet), from the `si
 | function_powerup (taps) | 40, tt only | 40 | | | |
 | reg_phase_margin (deg) | at least 45 | 73.8 | 74.0 (2) | 78.2 | 73.1 |
 | reg_gain_margin (dB) | at least 10 | 15.7 | 15.5 (2) | 17.0 | 15.9 |
-| supply_step (%) | at most 2 | (3) | (3) | (3) | (3) |
-| test_mode (pass) | 1 | (3) | (3) | (3) | (3) |
+| supply_step (%) | at most 2 | (3) | 1.92 | (3) | (3) |
+| test_mode (pass) | 1 | (3) | 1 | (3) | (3) |
 
 The fixed-seed mismatch run of bench steady (20 samples at tt) gave a worst spacing error from 0.27 to 0.52 LSB, and 8 of the 20 samples exceed the 0.4 LSB limit of row spacing_mismatch, which is open. The phase model, the jitter estimate, the logic bench, the reset test and the OpenROAD flow are not built yet, so their rows are open.
 
@@ -41,7 +41,7 @@ Notes to the table:
 
 1. ngspice stopped with a time step too small at the VIN feed (the node between the 1 nH package inductor and its 0.2 ohm), at 130 ns in lock_random at ss_cold and at 416 ns in powerup at ff_cold, so these runs give no figure and the rows are open.
 2. From `signoff sim` of bench regulator_loop at ss_hot on the next commit, whose transients are 50 ns long. The 35 ns transients of commit cde5ae7 held too few ring periods at ss_hot and gave no figure.
-3. Bench supply_step holds the 1438-transistor front end as well as the clock, and its runs in that CI run had not finished when this table was written, so no figure is given yet. The bench now runs WINDOW = 4 with TCK at 200 MHz for 305 ns, to stay within the CI time.
+3. Bench supply_step holds the 1438-transistor front end as well as the clock. In that CI run, with WINDOW = 8 and TCK 100 MHz for 470 ns, only the ss_hot run had finished when this table was written (after about 95 CPU-minutes). It read pass bit 1 and count 12 against 12.75 expected. The bench now runs WINDOW = 4 with TCK at 200 MHz for 305 ns, to stay within the CI time, and that version has not run yet.
 
 Bench steady also prints the cycle-to-cycle spacing sigma (0.004 to 0.010 LSB over the four corners) and the mean true-to-complement offset (-0.10 to +0.05 LSB).
 
