@@ -16,7 +16,7 @@ YOSYS           ?= yosys
 IVERILOG        ?= iverilog
 
 LOGIC_CELLS     := buf_1 clkbuf_2 clkbuf_4 dlclkp_1 dlclkp_4 dfxtp_1 dfxbp_1
-COSIM_WINDOW    := 4
+COSIM_WINDOW    := 2
 
 FRONT_SPICE     := $(LOGIC_ROOT)/cells/wr_test_front.spice
 FRONT_PORTS     := vddl vss $(addprefix tap,$(shell seq 0 39)) ref_clk en \

@@ -3,11 +3,13 @@ wiggle-ring supply step bench: VIN square step while a whole test runs
 * supply_step.sp      period deviation under a VIN step, test read from SO
 * ------------------------------------------------------------------------------
 * VIN steps 200 mV toward the middle of its range at 20 MHz while the test
-* mode runs once with WINDOW = 4 (python3 -m edgetiming supply_step reads
-* supply_step.raw). TEST rises at 2 ns, the window runs from about 66 to
-* 146 ns, DONE rises near 219 ns and the last SO bit is sampled at 297 ns.
-* WINDOW = 4 and TCK at 200 MHz, twice the tester's nominal rate, keep this,
-* the longest run, within the CI time.
+* mode runs once with WINDOW = 2 (python3 -m edgetiming supply_step reads
+* supply_step.raw). TEST rises at 2 ns, the window runs from about 64 to
+* 104 ns, DONE rises near 176 ns and the last SO bit is sampled at
+* 251.5 ns. WINDOW = 2 keeps this, the longest run, within the CI time.
+* TCK runs at 200 MHz, twice the tester's nominal rate. SO reaches its pin
+* up to 1.8 ns after the falling TCK edge (ss_cold), so with 1 ns edges a
+* faster TCK samples it mid-swing.
 
 .param vin_step = {vin < 3.29 ? 0.2 : -0.2}
 vvin vin_source 0 pulse({vin} {vin + vin_step} 25n 1n 1n 24n 50n)
@@ -18,7 +20,7 @@ vvin vin_source 0 pulse({vin} {vin + vin_step} 25n 1n 1n 24n 50n)
 * ------------------------------------------------------------------------------
 vtest    test_source 0 pulse(0 {vdd} 1.5n 1n 1n 1u 2u)
 rtest    test_source test 50
-vref_clk ref_source  0 pulse(0 {vdd} 5n 1n 1n 9n 20n)
+vref_clk ref_source  0 pulse(0 {vdd} 3n 1n 1n 9n 20n)
 rref_clk ref_source  ref_clk 50
 vtck     tck_source  0 pulse(0 {vdd} 1n 1n 1n 1.5n 5n)
 rtck     tck_source  tck 50
@@ -42,7 +44,7 @@ cdone done vss 100f
 
 .include benches/include/save_taps.inc
 .save v(so) v(tck) v(done) v(xip.xclock.vring)
-.tran 5p 305n 0 10p
+.tran 5p 255n 0 10p
 
 .control
 run

@@ -84,7 +84,7 @@ The findings, their fixes and their coverage are given in the following table.
      - moderate
      - Parameter WINDOW (1024 on chip), and one whole test at REF_CLK
        50 MHz read from SO in bench supply_step. To keep that run within
-       the CI time, it uses WINDOW = 4 (count about 8) and TCK 200 MHz.
+       the CI time, it uses WINDOW = 2 (count about 4) and TCK 200 MHz.
      - Row test_mode (supply_step.test_ok) at every corner. The logic bench
        of the 1024-cycle window is pending.
    * - P6
@@ -102,8 +102,11 @@ The findings, their fixes and their coverage are given in the following table.
        without the transistor front end. Simulation ran at about 4 s per
        ns for the 830-transistor clock, so the lock runs were cut to 40
        cycles (a lock after about cycle 7 prints no figure and fails its
-       row, and the measured locks take 1 to 2 cycles), power-up ends 350 ns after the ramp, and supply_step runs
-       WINDOW = 4 with SO shifted out at TCK 200 MHz.
+       row, and the measured locks take 1 to 2 cycles), power-up ends
+       350 ns after the ramp, and supply_step runs WINDOW = 2 with SO
+       shifted out at TCK 200 MHz. The transistor front end and the
+       co-simulated controller make a nanosecond of supply_step cost about
+       six times one of the clock alone.
      - Each CI time and the longest ngspice run are recorded in runs/.
    * - P8
      - 1 LSB at 640 MHz is 39.1 ps, and with 0.4 LSB of mismatch the least

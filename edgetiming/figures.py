@@ -95,7 +95,7 @@ def lock(plot):
     emit("lock_cycles", int(np.ceil(elapsed - 1e-9)), 4)
 
 
-def supply_step(plot, window_cycles=4, reference_hz=50e6):
+def supply_step(plot, window_cycles=2, reference_hz=50e6):
     edges = timing.tap_edges(plot, TAP_LEVEL)
     start = edges[0][SETTLE_CYCLES] if edges[0].size > SETTLE_CYCLES else np.inf
     emit("period_dev_pct", timing.period_deviation_pct(edges[0], start))

@@ -7,7 +7,7 @@
 `timescale 1ps / 1ps
 
 module wr_test_ctrl_cosim #(
-    parameter int WINDOW = 4
+    parameter int WINDOW = 2
 ) (
     input  logic test,
     input  logic ref_clk,
