@@ -16,33 +16,28 @@ wiggle-ring is a transistor-level multiphase clock IP on SKY130 for the high-res
 
 ## 1 Results
 
-The figures below are on the schematic (the core is not drawn yet). Limits are the specification's. Rows freq to lock_reversed and lock_random at tt, ss_hot and ff_cold come from the `signoff run` of CI on commit cde5ae7. The other figures come from `signoff sim` runs of this commit's benches, named in the notes.
+The figures below are on the schematic (the core is not drawn yet), from the `signoff run` of CI on a clean clone of commit 0c39c90, which ended SIGNOFF OPEN. Limits are the specification's.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | freq (MHz) | 240 to 640 | 387.3 | 313.9 | 348.8 | 470.9 |
-| spacing (LSB) | at most 0.25 | 0.091 | 0.099 | 0.150 | 0.126 |
+| spacing (LSB) | at most 0.25 | 0.091 | 0.101 | 0.151 | 0.134 |
 | function (ordered taps) | 40 | 40 | 40 | 40 | 40 |
 | power (mW) | at most 6, tt only | 5.76 | | | |
 | lock_inphase (cycles) | at most 150 | 2 | 2 | 2 | 2 |
 | lock_reversed (cycles) | at most 150 | 2 | 2 | 2 | 2 |
-| lock_random (cycles) | at most 150 | 1 | 1 | 1 (1) | 1 |
+| lock_random (cycles) | at most 150 | 1 | 1 | 1 | 1 |
+| supply_step (%) | at most 2 | 3.35 | 1.58 | 2.48 | 4.22 |
+| test_mode (pass) | 1 | 1 | 1 | 1 | 1 |
 | startup (ns) | at most 500 | 193.4 | 218.8 | 240.1 | 155.1 |
 | startup_overshoot, own row (V) | at most 1.95 | 1.843 | 1.793 | 1.844 | 1.891 |
 | function_powerup (taps) | 40, tt only | 40 | | | |
 | reg_phase_margin (deg) | at least 45 | 73.8 | 74.0 | 78.2 | 73.1 |
 | reg_gain_margin (dB) | at least 10 | 15.7 | 15.5 | 17.0 | 15.9 |
-| supply_step (%) | at most 2 | 3.24 (2) | 1.43 (2) | 2.28 (2) | 4.12 (2) |
-| test_mode (pass) | 1 | 1 (2) | no figure (2) | no figure (2) | 1 (2) |
 
-The fixed-seed mismatch run of bench steady (20 samples at tt) gave a worst spacing error from 0.27 to 0.52 LSB, and 8 of the 20 samples exceed the 0.4 LSB limit of row spacing_mismatch, which is open. Row supply_step is open too. The rings start from their .ic state drawing about 0.6 mA less than when running, so the rail sags 30 to 45 mV, and the regulator loop, whose bandwidth is about 2 MHz, takes about 100 ns to recover. The VIN step alone moves the rail by about 6 mV. The phase model, the jitter estimate, the logic bench, the reset test and the OpenROAD flow are not built yet, so their rows are open.
+Two measured rows are open. The fixed-seed mismatch run of bench steady (20 samples at tt) gave a worst spacing error from 0.26 to 0.51 LSB, and 8 of the 20 samples exceed the 0.4 LSB limit of row spacing_mismatch. Row supply_step misses its 2% at tt, ss_cold and ff_cold. The rings start from their .ic state drawing about 0.6 mA less than when running, so the rail sags 30 to 45 mV, and the regulator loop, whose unity-gain frequency is 1.7 to 3.3 MHz, takes about 100 ns to recover. The VIN step alone moves the rail by about 6 mV. These causes come from runs of the clock alone and of the regulator alone, described in Design failures, section 2. The phase model, the jitter estimate, the logic bench, the reset test and the OpenROAD flow are not built yet, so their rows are open too.
 
-Notes to the table:
-
-1. From `signoff sim` of bench lock_random at ss_cold. Startup, overshoot and the regulator's margins come from `signoff sim` of benches powerup and regulator_loop at every corner. These runs have the damped package feeds (a 30 ohm loss resistor across each 1 nH inductor), without which ngspice stopped at the VIN feed in lock_random at ss_cold and in powerup at ff_cold.
-2. From `signoff sim` of bench supply_step with WINDOW = 2 and TCK at 333 MHz, run to 222 ns. At ss_hot and ss_cold SO was still mid-swing at the sampling edge, so no word was read. The bench now runs TCK at 200 MHz to 255 ns, as the CI run of commit 79cd7b8 did with WINDOW = 4, where test_ok was 1 at every corner.
-
-Bench steady also prints the cycle-to-cycle spacing sigma (0.004 to 0.010 LSB over the four corners) and the mean true-to-complement offset (-0.10 to +0.05 LSB).
+The test read from SO in bench supply_step runs WINDOW = 2 with REF_CLK at 50 MHz and TCK at 200 MHz. It read pass bit 1 at every corner and counts of 4, 3, 4 and 5 against 3.94, 3.17, 3.55 and 4.81 expected (tt, ss_hot, ss_cold, ff_cold). Bench steady also prints the cycle-to-cycle spacing sigma (0.004 to 0.007 LSB over the four corners) and the mean true-to-complement offset (-0.097 to +0.054 LSB). The benches feed the supplies through 1 nH and 0.2 ohm, with a 30 ohm loss resistor across each inductor.
 
 ## 2 Running it
 

@@ -16,7 +16,7 @@ Each entry is a design failure met while building the IP, with its cause and its
 3. The first cut overshot to 1.986 V at power-up at tt, because the follower's gate slewed at about 22 mV/ns. A 2 pF Miller capacitor and a 3.2 pF gate capacitor cut the slew to about 10 mV/ns, and a 0.45 pF capacitor across the top divider resistor feeds the rail slope forward.
 4. A feed-forward capacitor of 1 pF or more left a slow tail at ss_hot, and settling passed 300 ns. The capacitor stays at 0.45 pF, and the loop's gm was raised with a 16 kOhm degeneration resistor instead.
 5. The loop bench's AC runs found no operating point, because the ring core, powered beside the regulator for its load measurement, is an oscillator with no DC solution. The bench now switches the ring's own supply off before the AC runs, and the regulator sees the ring only as its measured conductance and current.
-6. The CI run of commit 79cd7b8 gave a period deviation of 1.65 to 4.32% in bench supply_step, against the specification's 2%, at three corners out of four. The VIN step itself is not the cause. The regulator alone, with a 1.5 mA load, holds the rail within 6 mV through the same 200 mV step. The cause is the start of the bench. The operating point holds the rings still at their start state, where they draw about 0.6 mA less than when running, so the rail sags 30 to 45 mV in the first 10 ns after the rings start. The loop then needs about 100 ns to recover, because its bandwidth is set low (the 2 pF Miller capacitor on a 40 uS first stage) for the slew limit at power-up. A run of the clock alone with the same VIN step gave 2.14% at tt and 3.07% at ff_cold, with the longest periods while the rail was lowest. This is the first of three recorded attempts at the row, and it is not fixed. A faster loop needs a wider follower to keep its phase margin with the 200 pF rail capacitor, and a Miller capacitor four times smaller alone raised the power-up peak to 2.22 V in a run of the regulator alone, so the row stays open.
+6. The CI run of commit 79cd7b8 gave a period deviation of 1.65 to 4.32% in bench supply_step, against the specification's 2%, at three corners out of four. The VIN step itself is not the cause. The regulator alone, with a 1.5 mA load, holds the rail within 6 mV through the same 200 mV step. The cause is the start of the bench. The operating point holds the rings still at their start state, where they draw about 0.6 mA less than when running, so the rail sags 30 to 45 mV in the first 10 ns after the rings start. The loop then needs about 100 ns to recover, because its bandwidth is set low (the 2 pF Miller capacitor on a 40 uS first stage) for the slew limit at power-up. A run of the clock alone with the same VIN step gave 2.14% at tt and 3.07% at ff_cold, with the longest periods while the rail was lowest. This is the first of three recorded attempts at the row, and it is not fixed. In AC runs of the regulator alone, with the ring as its measured conductance, a Miller capacitor four times smaller raised the loop's unity-gain frequency from 2.5 to 8.5 MHz at tt but left 31 degrees of phase margin, a follower three times wider added 2 degrees, and a gate capacitor half as wide brought 43 degrees at 11 MHz. The smaller Miller capacitor alone also raised the power-up peak to 2.22 V in a transient of the regulator alone. The follower's gate node must therefore be driven harder before the loop can be made faster, and the row stays open.
 
 ## 3. Test logic
 
@@ -34,5 +34,5 @@ Each entry is a design failure met while building the IP, with its cause and its
 3. With the planted closing-link fault, the steady bench stopped at 17 ns with a time step too small at the VREF feed, a lightly damped node between the 1 nH feed and the OTA's input. Gear integration ran the same case to the end (ordered_taps 20, spacing error 2.1 LSB) but cost 40% more time. With reltol = 2e-3, trapezoidal integration passed the same point in a 22 ns run, and all benches now use that setting.
 4. The regulator loop bench's two 35 ns transients held too few ring periods at ss_hot's low rail, where the twelfth rising edge of a ring node comes at about 39 ns, so the bench printed no figure there. The transients now run 50 ns.
 5. In the CI run of commit cde5ae7, ngspice stopped with a time step too small at the VIN feed node, between the 1 nH package inductor and its 0.2 ohm, in lock_random at ss_cold (130 ns) and in powerup at ff_cold (416 ns). The CI run of commit 79cd7b8 and a `signoff sim` of powerup at ff_cold stopped at the same 416.4 ns. The feed resonates lightly damped with the pin's small capacitance (several GHz), and trapezoidal integration of that resonance collapses the step when the ring's current changes fast. A 30 ohm loss resistor now sits across each feed inductor, which damps the resonance and changes the feed's impedance at 400 MHz by less than 0.5%. With it the same powerup run at ff_cold ran to its end (start 155.1 ns, peak 1.891 V, 40 locked taps).
-6. The CI run of commit 79cd7b8 did not finish within its 7200 s. Its spec check alone took 7047 s, and the four supply_step runs (305 ns each, the front end as transistors) took about 97 minutes after the steady and lock runs. Runs of a short supply_step deck showed why a nanosecond of that bench costs about six times one of the clock alone. The front end more than doubles the cost, and the co-simulated controller adds a further 65%, because ngspice takes a third more time points and rejects 27% of them whenever a d_cosim instance is present (642 against 22 rejections in 8 ns). The rejections are the same with the controller's inputs tied, with other bridge and output delays, with Verilator in place of Icarus, and with irreversible = 0, so the cost is the co-simulation's own. The test now runs WINDOW = 2 (a count of about 4) with REF_CLK starting at 3 ns, and the run ends at 255 ns.
+6. The CI run of commit 79cd7b8 did not finish within its 7200 s. Its spec check alone took 7047 s, and the four supply_step runs (305 ns each, the front end as transistors) took about 97 minutes after the steady and lock runs. Runs of a short supply_step deck showed why a nanosecond of that bench costs about six times one of the clock alone. The front end more than doubles the cost, and the co-simulated controller adds a further 65%, because ngspice takes 34 to 58% more time points and rejects up to 27% of them whenever a d_cosim instance is present (642 against 22 rejections in 8 ns with the front end). The rejections are the same with the controller's inputs tied, with other bridge and output delays, with Verilator in place of Icarus, and with irreversible = 0, so the cost is the co-simulation's own. The test now runs WINDOW = 2 (a count of about 4) with REF_CLK starting at 3 ns, and the run ends at 255 ns.
 7. A supply_step run with TCK at 333 MHz read SO mid-swing at ss_hot and ss_cold, because SO reaches its pin 1.3 to 1.8 ns after the falling TCK edge there, and a 333 MHz clock with 1 ns edges leaves 1.5 ns from its falling to its rising crossing. TCK stays at 200 MHz, which leaves 2.5 ns.

@@ -16,3 +16,23 @@ Each entry gives the commit, the machine, the wall time of `.ci/run` and the lon
 The supply_step deck of that commit ran WINDOW = 8 with TCK at 100 MHz for 470 ns. The next commits cut it to WINDOW = 4, TCK 200 MHz and 305 ns, the lock runs were cut from 60 to 40 cycles, and regulator_loop's transients grew from 35 to 50 ns, so their CI time was not measured in this session. From the rate above, the 305 ns run should take about 60 to 70 minutes on a loaded machine, and the whole CI about 100 to 110 minutes, against its 120-minute limit. A `signoff sim` of the 380 ns version (TCK 200 MHz, WINDOW = 8) at tt was also still running at 23:40.
 
 Steady took 5 to 6 minutes a run and the lock benches 9 to 12 minutes a run, from the logs of the same CI run.
+
+## 2. Commit 79cd7b8
+
+CI of this commit, on its own machine after the session, did not finish within 7200 s. Its spec check took 7047 s, and the four supply_step runs (305 ns, WINDOW = 4) took about 97 minutes after the steady and lock runs. The faults check and the verdict were not reached. Row supply_step printed 1.653 to 4.323% against 2%, and row test_mode passed at every corner.
+
+## 3. Commit 0c39c90
+
+`.ci/run` ran once on a clean clone with an empty HOME (and the machine's PATH, PDK_ROOT, PDK, FLOW_HOME and PYTHON_EXE), on this project's 8-core machine, from 04:11 to 04:59 (UTC, 2026-12-20). One more ngspice run (supply_step at ss_cold) shared the machine for its first 35 minutes. It ended SIGNOFF OPEN with exit code 0, and the faults check caught the planted fault.
+
+| Stage | Wall time |
+|---|---|
+| whole `.ci/run` | 2878 s |
+| spec check | 2667 s |
+| faults check (steady at four corners on the patched copy) | 204 s |
+| steady, one run | about 3 minutes |
+| lock benches, one run | 4 to 5 minutes |
+| powerup, one run | 14 minutes at most |
+| supply_step, one run (255 ns), the longest | 1446 to 1699 s, 1699 s at ff_cold |
+
+The supply_step runs started 15 minutes into the spec check, once the steady and lock runs had taken their cores. A `signoff sim` of the 305 ns supply_step of commit 79cd7b8 at tt took about 58 minutes on this machine, against about 97 minutes in that commit's CI, so CI on its own machine may take about 1.6 times as long as here, about 80 minutes.
