@@ -36,3 +36,7 @@ CI of this commit, on its own machine after the session, did not finish within 7
 | supply_step, one run (255 ns), the longest | 1446 to 1699 s, 1699 s at ff_cold |
 
 The supply_step runs started 15 minutes into the spec check, once the steady and lock runs had taken their cores. A `signoff sim` of the 305 ns supply_step of commit 79cd7b8 at tt took about 58 minutes on this machine, against about 97 minutes in that commit's CI, so CI on its own machine may take about 1.6 times as long as here, about 80 minutes.
+
+## 4. Commit 716a259
+
+This commit changed only the documents and a pending reason. `.ci/run` ran again on a clean clone with an empty HOME, on the same machine with nothing else running, from 05:02 to 05:52 (UTC, 2026-12-20). It ended SIGNOFF OPEN with exit code 0 and printed the same figures as the run of commit 0c39c90. The whole `.ci/run` took 3021 s, the spec check 2760 s and the faults check 254 s. The longest ngspice run was supply_step at ff_cold, 1882 s.
