@@ -16,7 +16,6 @@ YOSYS           ?= yosys
 IVERILOG        ?= iverilog
 
 LOGIC_CELLS     := buf_1 clkbuf_2 clkbuf_4 dlclkp_1 dlclkp_4 dfxtp_1 dfxbp_1
-COSIM_WINDOW    := 2
 
 FRONT_SPICE     := $(LOGIC_ROOT)/cells/wr_test_front.spice
 FRONT_PORTS     := vddl vss $(addprefix tap,$(shell seq 0 39)) ref_clk en \
@@ -106,7 +105,6 @@ $(FRONT_SPICE): $(LOGIC_RTL)/wr_test_front.sv $(LOGIC_BUILD)/kit_cells.v
 # scalar-port top comes first so that its timescale covers both files.
 $(COSIM_VVP): $(LOGIC_RTL)/wr_test_ctrl_cosim.sv $(LOGIC_RTL)/wr_test_ctrl.sv | $(LOGIC_BUILD)
 	$(IVERILOG) -g2012 -Wall -Wno-timescale \
-	    -P wr_test_ctrl_cosim.WINDOW=$(COSIM_WINDOW) \
 	    -s wr_test_ctrl_cosim -o $@ $^
 
 $(LOGIC_BUILD):

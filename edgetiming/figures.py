@@ -12,6 +12,7 @@ command exits non-zero with the reason.
 import argparse
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -23,6 +24,7 @@ from .shift import decode, expected_count, read_word, word_ok
 TAP_LEVEL = 0.9
 SETTLE_CYCLES = 14
 MEASURE_CYCLES = 16
+COSIM_TOP = pathlib.Path(__file__).resolve().parent.parent / "rtl" / "wr_test_ctrl_cosim.sv"
 
 
 def emit(name, value, digits=4):
@@ -46,6 +48,18 @@ def window(tap0, settle, measure):
         raise timing.EdgeError(f"tap 0 has {tap0.size} rising edges, "
                                f"{settle + measure + 1} needed")
     return tap0[settle], tap0[settle + measure]
+
+
+def cosim_window(path=COSIM_TOP):
+    """The WINDOW of the co-simulated controller, from the default of its top."""
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as error:
+        raise timing.EdgeError(f"cannot read the co-simulation top: {error}") from None
+    found = re.search(r"parameter\s+int\s+WINDOW\s*=\s*(\d+)", text)
+    if not found or int(found.group(1)) < 1:
+        raise timing.EdgeError(f"{path} sets no WINDOW")
+    return int(found.group(1))
 
 
 def report_offsets(edges, at_time, label):
@@ -95,7 +109,9 @@ def lock(plot):
     emit("lock_cycles", int(np.ceil(elapsed - 1e-9)), 4)
 
 
-def supply_step(plot, window_cycles=2, reference_hz=50e6):
+def supply_step(plot, window_cycles=None, reference_hz=50e6):
+    if window_cycles is None:
+        window_cycles = cosim_window()
     edges = timing.tap_edges(plot, TAP_LEVEL)
     start = edges[0][SETTLE_CYCLES] if edges[0].size > SETTLE_CYCLES else np.inf
     emit("period_dev_pct", timing.period_deviation_pct(edges[0], start))

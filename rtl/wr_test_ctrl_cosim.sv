@@ -6,6 +6,8 @@
 // their bits MSB first, so every port of this top is a scalar.
 `timescale 1ps / 1ps
 
+// The edge code reads WINDOW from this default to check the count, so
+// it is set here and nowhere else.
 module wr_test_ctrl_cosim #(
     parameter int WINDOW = 2
 ) (

@@ -107,3 +107,16 @@ def test_in_phase_start_sets_equal_rings_and_near_start_does_not():
 def test_random_start_is_repeatable():
     assert starts.random_offsets() == starts.random_offsets()
     assert starts.random_offsets(1) != starts.random_offsets(2)
+
+
+def test_cosim_window_is_read_from_the_cosimulation_top():
+    assert figures.cosim_window() >= 1
+
+
+def test_cosim_window_without_the_parameter_fails(tmp_path):
+    top = tmp_path / "top.sv"
+    top.write_text("module top #(parameter int DEPTH = 4) ();\nendmodule\n")
+    with pytest.raises(figures.timing.EdgeError):
+        figures.cosim_window(top)
+    with pytest.raises(figures.timing.EdgeError):
+        figures.cosim_window(tmp_path / "missing.sv")
