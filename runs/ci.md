@@ -40,3 +40,7 @@ The supply_step runs started 15 minutes into the spec check, once the steady and
 ## 4. Commit 716a259
 
 This commit changed only the documents and a pending reason. `.ci/run` ran again on a clean clone with an empty HOME, on the same machine with nothing else running, from 05:02 to 05:52 (UTC, 2026-12-20). It ended SIGNOFF OPEN with exit code 0 and printed the same figures as the run of commit 0c39c90. The whole `.ci/run` took 3021 s, the spec check 2760 s and the faults check 254 s. The longest ngspice run was supply_step at ff_cold, 1882 s.
+
+## 5. Commit c31be5e
+
+This commit sets the test window in the co-simulation top alone. `.ci/run` ran on a clean clone with an empty HOME, on the same machine with nothing else running, from 05:55 to 06:44 (UTC, 2026-12-20). It ended SIGNOFF OPEN with exit code 0 and printed the same figures as the two runs above. The whole `.ci/run` took 2906 s, the spec check 2597 s and the faults check 303 s.
