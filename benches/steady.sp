@@ -29,7 +29,10 @@ save v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(t
 save v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) v(tap15) v(tap16) v(tap17) v(tap18)
 save v(tap19) v(tap20) v(tap21) v(tap22) v(tap23) v(tap24) v(tap25) v(tap26) v(tap27)
 save v(tap28) v(tap29) v(tap30) v(tap31) v(tap32) v(tap33) v(tap34) v(tap35) v(tap36)
-save v(tap37) v(tap38) v(tap39) v(vin_source) i(vvin)
+save v(tap37) v(tap38) v(tap39) v(vin_source) i(vvin) v(xip.vring)
+save v(xip.n0_0) v(xip.n0_1) v(xip.n0_2) v(xip.n0_3) v(xip.n0_4) v(xip.n1_0) v(xip.n1_1)
+save v(xip.n1_2) v(xip.n1_3) v(xip.n1_4) v(xip.n2_0) v(xip.n2_1) v(xip.n2_2) v(xip.n2_3)
+save v(xip.n2_4) v(xip.n3_0) v(xip.n3_1) v(xip.n3_2) v(xip.n3_3) v(xip.n3_4)
 run
 let edge_last = -1
 meas tran edge_last when v(tap0)=0.9 rise=32

@@ -151,3 +151,100 @@ The findings, their fixes and their coverage are given in the following table.
        the rail peaks above 1.95 V.
      - Row startup and row startup_overshoot (powerup.vring_peak_v at most
        1.95 V) at every corner.
+
+3 Review of the revised plan
+============================
+
+After the first landing the plan was revised from measurements of the
+landed design (a mismatch breakdown of bench steady at tt with the row's 20
+seeds, a free-running run of the rings with the links opened, and a CI run
+on a clean clone). A reviewer with no part in the revision read only the
+requirements and the revised plan and worked its cases by hand. The
+findings, their fixes and the tests or runs that cover them are given in the
+following table. R1 replaces the fix of P2, and R8 replaces the run budget
+of P7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - Adjacent taps come from two tap cells, so 3 ps per tap is 4.24 ps
+       (0.068 LSB) per pair. With 0.06 LSB from the ring nodes that is
+       0.091 LSB per pair, and the worst of 800 pairs comes to about
+       0.39 LSB with 0.1 LSB of static error.
+     - serious
+     - Tap paths at most 2.5 ps per tap, ring nodes at most 0.05 LSB per
+       pair, lock constant kept near the measured 0.1 cycle.
+     - Row spacing_mismatch (20 fixed-seed samples of bench steady at tt).
+       Bench steady prints the node-level error of the rising ring-node
+       edges, so the two parts are seen apart. The mismatch run is
+       recorded per sample in runs/mismatch.md.
+   * - R2
+     - The rising node edges fall at (21r + 24k) mod 40 LSB, which are 1 to
+       3 LSB apart, so a core row that judged their spacing against 2 LSB
+       would read 1 LSB of error on a perfect core.
+     - serious
+     - Each rising node edge is judged against its own ideal place, with
+       the common offset removed.
+     - Row core_node_error of signoff/wr_core.toml at every corner, on the
+       extracted core, and the layout fault that it must catch. The edge
+       code's tests give it an ideal core, which must read zero.
+   * - R3
+     - Going from 7.4 to 3 ps per tap needs about six times the device
+       area in the tap paths, about 1.5 mW more at VIN, against 5.76 mW
+       already used.
+     - serious
+     - A block-by-block budget of VIN current closes at 5.6 mW before the
+       tap paths are sized, and the matching area goes into the fewest
+       stages.
+     - Row power at tt. The budget and the measured currents are recorded
+       in runs/mismatch.md.
+   * - R4
+     - From the in-phase start the link lags are about 170 degrees wrong,
+       so at a lock constant near 0.1 cycle the lock takes about half a
+       cycle, and a whole-period count turns a 7% difference into 33%.
+     - serious
+     - Lock time interpolated to a hundredth of a period; the averaged
+       model first, then an unaveraged one from the same fitted
+       sensitivity.
+     - Pending with the phase model (row model_agreement).
+   * - R5
+     - With WINDOW = 2 at 50 MHz the counter toggles for 40 ns and VIN
+       edges come every 25 ns, so two rising and two falling VIN edges
+       never fall inside the test window.
+     - serious
+     - The measured window starts with a settled rail, holds the whole
+       test window with at least one rising and one falling VIN edge
+       inside it, and at least two of each in all.
+     - Row supply_step at every corner. Bench supply_step prints the
+       times of the test window and of the VIN edges in its measured
+       window, and prints no figure when the rule is not met.
+   * - R6
+     - Ring offsets at +0.24 and -0.24 LSB of their final values make a
+       spacing error of 0.48 LSB and would count as locked.
+     - moderate
+     - The 0.25 LSB bound applies to each link lag against its final
+       value.
+     - Pending with the phase model, as R4.
+   * - R7
+     - A layout slip that the core row catches also fails the whole
+       spacing row, so a fault caught by the core row alone can't exist.
+     - moderate
+     - The layout fault passes DRC and LVS and is caught by a row
+       simulated on the extraction. The core row is named because it is
+       short.
+     - The faults check of signoff/wr_core.toml.
+   * - R8
+     - supply_step took 24 to 28 minutes a run on the schematic, over the
+       25-minute run budget, before the extracted core was added.
+     - moderate
+     - Run budget 30 minutes, re-timed on the extracted core, and the
+       whole .ci/run at most 65 minutes with the drawn core.
+     - Each CI's time, the longest run's and the CPU minutes of each bench
+       in runs/ci.md.

@@ -62,6 +62,16 @@ def cosim_window(path=COSIM_TOP):
     return int(found.group(1))
 
 
+def rail_drift(time, rail, cycles):
+    """Mean rail over the last measured cycle less its mean over the first."""
+    def mean_over(begin, end):
+        span = (time >= begin) & (time <= end)
+        if np.count_nonzero(span) < 2:
+            raise timing.EdgeError("too few rail samples in a measured cycle")
+        return np.trapezoid(rail[span], time[span]) / (time[span][-1] - time[span][0])
+    return mean_over(cycles.begin[-1], cycles.end[-1]) - mean_over(cycles.begin[0], cycles.end[0])
+
+
 def report_offsets(edges, at_time, label):
     offsets = timing.ring_offsets_deg(edges, at_time)
     note(f"{label} ring offsets after ring 0 (deg): "
@@ -91,6 +101,7 @@ def steady(plot):
     span = (time >= start) & (time <= stop)
     power = plot["v(vin_source)"] * -plot["i(vvin)"]
     emit("power_mw", 1e3 * np.trapezoid(power[span], time[span]) / (stop - start))
+    emit("rail_drift_mv", 1e3 * rail_drift(time, plot["v(xip.vring)"], cycles))
 
 
 def lock(plot):

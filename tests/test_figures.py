@@ -33,15 +33,27 @@ def test_steady_figures_from_a_known_train(tmp_path, capsys):
     spacing = np.ones(40)
     spacing[10], spacing[11] = 1.15, 0.85
     path = tmp_path / "steady.raw"
+    # the rail climbs 1 mV a cycle, so 15 cycles apart it has risen 15 mV
     tap_raw(path, tap_times(34, PERIOD, spacing), 34 * PERIOD + 1e-9,
-            ["v(vin_source)", "i(vvin)"],
-            [lambda t: np.full_like(t, 3.3), lambda t: np.full_like(t, -1.5e-3)])
+            ["v(vin_source)", "i(vvin)", "v(xip.vring)"],
+            [lambda t: np.full_like(t, 3.3), lambda t: np.full_like(t, -1.5e-3),
+             lambda t: 1.78 + 1e-3 * t / PERIOD])
     code, values = figures_of(capsys, ["steady", "--raw", str(path)])
     assert code == 0
     assert values["freq_mhz"] == pytest.approx(400, rel=1e-3)
     assert values["spacing_err_lsb"] == pytest.approx(0.15, abs=0.01)
     assert values["ordered_taps"] == 40
     assert values["power_mw"] == pytest.approx(4.95, rel=1e-3)
+    assert values["rail_drift_mv"] == pytest.approx(15.0, rel=0.02)
+
+
+def test_steady_without_the_rail_prints_no_drift(tmp_path, capsys):
+    path = tmp_path / "steady.raw"
+    tap_raw(path, tap_times(34, PERIOD), 34 * PERIOD + 1e-9,
+            ["v(vin_source)", "i(vvin)"],
+            [lambda t: np.full_like(t, 3.3), lambda t: np.full_like(t, -1.5e-3)])
+    code, values = figures_of(capsys, ["steady", "--raw", str(path)])
+    assert code != 0 and "rail_drift_mv" not in values
 
 
 def test_truncated_raw_prints_no_figure(tmp_path, capsys):
