@@ -6,9 +6,11 @@
 * ring stage
 * ----------------------------------------------------------------------
 .subckt wr_core_stage in out vring vss
-* L sets the 250 ps stage delay, W the mismatch and the P/N balance
-xn   out  in   vss   vss   sky130_fd_pr__nfet_01v8 w=0.80 l=0.34 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xp   out  in   vring vring sky130_fd_pr__pfet_01v8 w=4.80 l=0.34 ad=1.392 as=1.392 pd=10.18 ps=10.18
+* The pull-down's offset set most of the node-level mismatch, so it has three
+* times the landed area, and its W/L is cut to bring the node's duty near 50%.
+xn   out  in   vss   vss   sky130_fd_pr__nfet_01v8 w=1.20 l=0.68 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* short pull-up keeps the 250 ps stage and the node load of the landed stage
+xp   out  in   vring vring sky130_fd_pr__pfet_01v8 w=3.50 l=0.25 ad=1.015 as=1.015 pd=7.58 ps=7.58
 .ends
 
 * ----------------------------------------------------------------------
@@ -19,9 +21,10 @@ xp   out  in   vring vring sky130_fd_pr__pfet_01v8 w=4.80 l=0.34 ad=1.392 as=1.3
 * always-on transmission gate is sized to match the middle inverter's delay.
 
 .subckt wr_core_invert in out vring vss length=18
-* minimum input load on the ring node
-xn1  a    in   vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp1  a    in   vring vring sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
+* The input's threshold offset on the slow node edge was the link's largest
+* mismatch term, so it has twice the minimum width.
+xn1  a    in   vss   vss   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xp1  a    in   vring vring sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
 * middle inverter
 xn2  b    a    vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xp2  b    a    vring vring sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
@@ -34,9 +37,10 @@ xr   c out vss sky130_fd_pr__res_high_po_0p69 l={length}
 .ends
 
 .subckt wr_core_follow in out vring vss length=18
-* minimum input load on the ring node
-xn1  a    in   vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp1  a    in   vring vring sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
+* The input's threshold offset on the slow node edge was the link's largest
+* mismatch term, so it has twice the minimum width.
+xn1  a    in   vss   vss   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xp1  a    in   vring vring sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
 * always-on pass gate in place of the middle inverter
 xn2  a    vring b     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xp2  a    vss  b     vring sky130_fd_pr__pfet_01v8 w=0.60 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
