@@ -8,7 +8,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 export TMPDIR := /tmp
 
-.PHONY: all test pytest signoff starts pending clean
+.PHONY: all test pytest signoff starts pending crossed clean
 
 all: logic-spice logic-cosim
 
@@ -36,6 +36,20 @@ pending:
 # ------------------------------------------------------------------------------
 starts:
 	$(PYTHON) -m edgetiming.starts benches/starts
+
+# ------------------------------------------------------------------------------
+# Crossed corners, outside CI (runs/crossed_corners.md records the results)
+# ------------------------------------------------------------------------------
+CROSSED_CONFIG  := sweeps/crossed_corners.toml
+CROSSED_CORNERS := ff_hot_low ff_res_high ss_res_low sf_cold sf_hot fs_cold fs_hot
+CROSSED_BENCHES := steady regulator_loop powerup
+CROSSED_JOBS    ?= 4
+comma           := ,
+space           := $(subst ,, )
+
+crossed: all
+	$(SIGNOFF) sim $(CROSSED_CONFIG) $(CROSSED_BENCHES) --corner $(subst $(space),$(comma),$(CROSSED_CORNERS)) \
+	    --samples 0 -j $(CROSSED_JOBS) --out build/crossed
 
 clean:
 	rm -rf build spec

@@ -1,0 +1,20 @@
+# Mismatch runs
+
+## 1. Ring-node sizing runs
+
+These runs sized the ring stage and the link inputs for the node-level part of the spacing error. They were made outside CI on a scratch bench: the schematic core and the tap cells of commit 7614e18 on a 1.8 V feed (1 nH and 0.2 ohm), every tap loaded by a sky130_fd_sc_hd__buf_1 and 10 fF, started near the correct mode with no device noise, 50 ns at tt, seeds 1 to 8 (or 1 to 6), 12 cycles measured after 6. The node-level spacing is taken between the ring-node edges at 0.9 V that each tap follows (the rising edge for a true tap, the falling edge for a complement tap), and its mismatch part is the rms over 40 pairs and the seeds of each spacing less its mean over the seeds. Mismatch was switched off in chosen subcircuits by a local `.param mismatch_factor=0`, which the kit's device subcircuits take up.
+
+The runs are listed in the following table. The static column is the worst mean spacing error over the seeds, and it includes the falling-edge offset of the ring node, which the tap cells cancel.
+
+| Case | Ring stage (nfet, pfet, W/L in um) | Link input (nfet, pfet) | Seeds | Node-level rms per pair (LSB) | Static (LSB) | Frequency (MHz) | Rail current (mA) |
+|---|---|---|---|---|---|---|---|
+| landed | 0.80/0.34, 4.80/0.34 | 0.42/0.15, 1.26/0.15 | 8 | 0.096 | 0.60 | 398.0 | 1.622 |
+| landed, links without mismatch | as landed | as landed | 8 | 0.078 | 0.58 | 398.1 | 1.621 |
+| landed, ring stages without mismatch | as landed | as landed | 8 | 0.056 | 0.60 | 397.8 | 1.620 |
+| landed, ring pull-down alone with mismatch | as landed | as landed | 8 | 0.082 | 0.57 | 398.1 | 1.621 |
+| A2 | 1.20/0.68, 4.80/0.34 | as landed | 8 | 0.074 | 0.21 | 341.7 | 1.452 |
+| C | 1.20/0.68, 3.50/0.25 | as landed | 6 | 0.090 | 0.21 | 386.6 | 1.578 |
+| D, built | 1.20/0.68, 3.50/0.25 | 0.84/0.15, 2.52/0.15 | 6 | 0.058 | 0.19 | 371.9 | 1.587 |
+| E | 1.20/0.68, 4.20/0.30 | 0.84/0.15, 2.52/0.15 | 6 | 0.054 | 0.15 | 347.9 | 1.515 |
+
+The ring stage's pull-down (0.80/0.34, about 6.4 mV of threshold sigma) gave most of the stage part, and the link inputs most of the link part. Case D was built. It reaches 0.058 LSB rms per pair against the plan's 0.05, at 6.5% less frequency and 2% less rail current than the landed core. Case E gains 0.004 LSB for another 6.5% of frequency. A run with every link device 1.5 times larger in W and L (ring stage as A2) gave 0.055 LSB but 273 MHz, because the slower links load and delay every node.
