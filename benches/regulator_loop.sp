@@ -38,12 +38,14 @@ xreg      vin vref vring vss wr_reg
 * placeholders, set from the two transients below
 gringload vring vss vring vss 1m
 iringload vring vss dc 0
+* 0.5 mA load step, after the end of the two ring transients
+istep     vring vss dc 0 pulse(0 0.5m 100n 1n 1n 1u 2u)
 
 * Tian's injection between the divider tap and the OTA input
 vinject   xreg.fb  xreg.tap dc 0 ac 0
 iinject   0        xreg.fb  dc 0 ac 0
 
-.save i(vsense) v(n0_0) v(xreg.fb) i(vinject)
+.save i(vsense) v(n0_0) v(xreg.fb) i(vinject) v(vring)
 
 .control
 
@@ -100,11 +102,36 @@ echo "ring_current_ma = $&ring_ima"
 * through gringload and iringload from here on.
 alter vrailset dc = 0
 
-* The break resistor is opened so that vinject alone joins tap and fb.
 let gload = ring_g_ms*1e-3
 let iload = ring_ima*1e-3 - gload*1.8
 alter gringload gain = $&gload
 alter iringload dc = $&iload
+
+* ------------------------------------------------------------------------------
+* Load step, for information
+* ------------------------------------------------------------------------------
+* Settling is the time from the step to the last exit of the rail from 5 mV
+* around its level 90 to 100 ns later.
+tran 50p 200n
+let final = -1
+meas tran final avg v(vring) from=190n to=200n
+let band_low = final - 5e-3
+let band_high = final + 5e-3
+let exit_low = 0
+let exit_high = 0
+meas tran exit_low when v(vring)=$&band_low cross=last
+meas tran exit_high when v(vring)=$&band_high cross=last
+let last_exit = exit_low
+if exit_high > exit_low
+  let last_exit = exit_high
+end
+let settle_ns = 1e9*(last_exit - 100e-9)
+if settle_ns < 0
+  let settle_ns = 0
+end
+echo "reg_settle_ns = $&settle_ns"
+
+* The break resistor is opened so that vinject alone joins tap and fb.
 alter r.xreg.xrbreak.rbody resistance = 1e12
 alter r.xreg.xrbreak.rhead resistance = 1e12
 

@@ -4,9 +4,13 @@ wiggle-ring supply step bench: VIN square step while a whole test runs
 * ------------------------------------------------------------------------------
 * VIN steps 200 mV toward the middle of its range at 20 MHz while the test
 * mode runs once with WINDOW = 2 (python3 -m edgetiming supply_step reads
-* supply_step.raw). TEST rises at 2 ns, the window runs from about 64 to
-* 104 ns, DONE rises near 176 ns and the last SO bit is sampled at
-* 251.5 ns. WINDOW = 2 keeps this, the longest run, within the CI time.
+* supply_step.raw). TEST rises at 2 ns, EN is high from about 43.5 to
+* 163.5 ns with the count window from 64 to 104 ns, DONE rises near 176 ns
+* and the last SO bit is sampled at 251.5 ns. WINDOW = 2 keeps this, the
+* longest run, within the CI time.
+* The period deviation is taken from the first cycle on a settled rail to the
+* end of the run. The rail must settle before EN rises, because the rings
+* start from .ic drawing less current than when running.
 * TCK runs at 200 MHz, twice the tester's nominal rate. SO reaches its pin
 * up to 1.8 ns after the falling TCK edge (ss_cold), so with 1 ns edges a
 * faster TCK samples it mid-swing.
@@ -43,7 +47,7 @@ cdone done vss 100f
 .include benches/starts/near_top.inc
 
 .include benches/include/save_taps.inc
-.save v(so) v(tck) v(done) v(xip.xclock.vring)
+.save v(so) v(tck) v(done) v(xip.xclock.vring) v(xip.en) v(vin_source)
 .tran 5p 255n 0 10p
 
 .control

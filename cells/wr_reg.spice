@@ -17,12 +17,13 @@ xpbias  pbias pbias  vin   vin   sky130_fd_pr__pfet_g5v0d10v5  w=16 l=2  ad=4.64
 * ------------------------------------------------------------------------------
 * First stage
 * ------------------------------------------------------------------------------
-* Split tails with a resistor between the sources set gm to about 40 uS with
-* no DC drop. The wide pair sits at 2.58 V at ss_cold and leaves the tails
-* 0.42 V from VIN = 3.0 V.
+* Split tails with a resistor between the sources set gm with no DC drop. The
+* wide pair sits at 2.58 V at ss_cold and leaves the tails 0.42 V from
+* VIN = 3.0 V.
 xptaila sa    pbias  vin   vin   sky130_fd_pr__pfet_g5v0d10v5  w=16 l=2  ad=4.64 as=4.64 pd=32.58 ps=32.58
 xptailb sb    pbias  vin   vin   sky130_fd_pr__pfet_g5v0d10v5  w=16 l=2  ad=4.64 as=4.64 pd=32.58 ps=32.58
-xrdeg   sa    sb     vss  sky130_fd_pr__res_high_po w=0.35 l=15
+* 7.5 kOhm, enough gm for the 0.5 mA step at ss_hot
+xrdeg   sa    sb     vss  sky130_fd_pr__res_high_po w=0.35 l=7
 xpina   da    fb     sa    vin   sky130_fd_pr__pfet_g5v0d10v5  w=40 l=1  ad=11.6 as=11.6 pd=80.58 ps=80.58
 xpinb   o1    vref   sb    vin   sky130_fd_pr__pfet_g5v0d10v5  w=40 l=1  ad=11.6 as=11.6 pd=80.58 ps=80.58
 xnloada da    da     vss   vss   sky130_fd_pr__nfet_g5v0d10v5  w=8  l=4  ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -31,12 +32,26 @@ xnloadb o1    da     vss   vss   sky130_fd_pr__nfet_g5v0d10v5  w=8  l=4  ad=2.32
 * ------------------------------------------------------------------------------
 * Second stage and compensation
 * ------------------------------------------------------------------------------
-* The gate pull-up is a 60 uA source, and with the Miller capacitor it limits
-* the start-up slew of the rail to about 10 mV/ns.
-xncs    gate  o1     vss   vss   sky130_fd_pr__nfet_g5v0d10v5  w=48 l=2  ad=13.9 as=13.9 pd=96.58 ps=96.58
-xpload  gate  pbias  vin   vin   sky130_fd_pr__pfet_g5v0d10v5  w=16 l=2  ad=4.64 as=4.64 pd=32.58 ps=32.58 m=6
-xcc     gate  o1     sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xcgate  gate  vss    sky130_fd_pr__cap_mim_m3_1 w=40   l=40
+* The second stage drives only the buffer, so a small Miller capacitor sets the
+* crossing. Its series resistor puts a zero near 12 MHz, which takes back the
+* phase of the rail pole (gm of the follower over the rail capacitor).
+* small, so o1 carries little capacitance
+xncs    o2    o1     vss   vss   sky130_fd_pr__nfet_g5v0d10v5  w=8  l=2  ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpload  o2    pbias  vin   vin   sky130_fd_pr__pfet_g5v0d10v5  w=16 l=2  ad=4.64 as=4.64 pd=32.58 ps=32.58 m=3
+* 40 kOhm and 0.29 pF, a crossing of 15 to 30 MHz over the corners
+xrzero  o2    zero   vss  sky130_fd_pr__res_high_po w=0.69 l=85
+xcc     zero  o1     sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+
+* ------------------------------------------------------------------------------
+* Gate buffer
+* ------------------------------------------------------------------------------
+* A PMOS source follower at 80 uA holds the follower's gate at about 2 kOhm, so
+* the gate pole sits near 100 MHz. It sinks hard and pulls up only with its
+* source, which limits the gate's slew at power-up.
+* wide and short for gm at 80 uA with little load on o2
+xpbuf   vss   o2     gate  vin   sky130_fd_pr__pfet_g5v0d10v5  w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* eight units of the 10 uA bias
+xpgate  gate  pbias  vin   vin   sky130_fd_pr__pfet_g5v0d10v5  w=16 l=2  ad=4.64 as=4.64 pd=32.58 ps=32.58 m=8
 
 * ------------------------------------------------------------------------------
 * Follower and rail

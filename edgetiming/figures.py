@@ -24,6 +24,7 @@ from .shift import decode, expected_count, read_word, word_ok
 TAP_LEVEL = 0.9
 SETTLE_CYCLES = 14
 MEASURE_CYCLES = 16
+RAIL_BAND_V = 2e-3
 COSIM_TOP = pathlib.Path(__file__).resolve().parent.parent / "rtl" / "wr_test_ctrl_cosim.sv"
 
 
@@ -109,14 +110,102 @@ def lock(plot):
     emit("lock_cycles", int(np.ceil(elapsed - 1e-9)), 4)
 
 
+def falling_edges(time, voltage, level, hysteresis=0.1):
+    return timing.rising_edges(time, -np.asarray(voltage), -level, hysteresis)
+
+
+def settled_time(time, rail, period, reference_start, band=RAIL_BAND_V):
+    """First time after which the rail stays within the band it keeps after reference_start.
+
+    The rail is averaged over one ring period first, so the ring's own ripple
+    does not count. The band is the range of that average from
+    reference_start to the end, widened by `band` on both sides.
+    """
+    step = period / 50
+    grid = np.arange(time[0], time[-1], step)
+    width = 50
+    if grid.size <= width:
+        raise timing.EdgeError("the run is shorter than one ring period")
+    average = np.convolve(np.interp(grid, time, rail), np.ones(width) / width, mode="valid")
+    ends = grid[width - 1:]
+
+    reference = ends >= reference_start
+    if np.count_nonzero(reference) < width:
+        raise timing.EdgeError("no rail left after the test window to set the settled band")
+    low = np.min(average[reference]) - band
+    high = np.max(average[reference]) + band
+    outside = np.nonzero((average < low) | (average > high))[0]
+    return ends[outside[-1] + 1] if outside.size else ends[0]
+
+
+def supply_window(plot, tap0):
+    """Start and stop of the measured window of supply_step, after checking its rule.
+
+    The window runs from the first tap 0 edge on a settled rail to the last
+    one. It must hold the whole test window (EN high) with a rising and a
+    falling VIN edge inside that, and two rising and two falling VIN edges
+    in all.
+    """
+    time = plot["time"]
+    level = logic_level()
+    enable = plot["v(xip.en)"]
+    en_on = timing.rising_edges(time, enable, level)
+    en_off = falling_edges(time, enable, level)
+    if en_on.size != 1 or en_off.size != 1 or en_off[0] <= en_on[0]:
+        raise timing.EdgeError(f"EN must rise once and then fall once "
+                               f"({en_on.size} rising, {en_off.size} falling edges)")
+    en_on, en_off = en_on[0], en_off[0]
+
+    vin = plot["v(vin_source)"]
+    swing = np.max(vin) - np.min(vin)
+    if swing < 0.05:
+        raise timing.EdgeError(f"VIN steps by {1e3 * swing:.0f} mV, so it has no edges")
+    middle = np.min(vin) + 0.5 * swing
+    vin_up = timing.rising_edges(time, vin, middle, 0.25 * swing)
+    vin_down = falling_edges(time, vin, middle, 0.25 * swing)
+
+    if tap0.size < 3:
+        raise timing.EdgeError(f"tap 0 has {tap0.size} rising edges")
+    period = np.median(np.diff(tap0))
+    settled = settled_time(time, plot["v(xip.xclock.vring)"], period, en_off)
+    later = tap0[tap0 >= settled]
+    if later.size < 3:
+        raise timing.EdgeError(f"the rail settles only at {1e9 * settled:.1f} ns")
+    start, stop = later[0], tap0[-1]
+
+    def within(edges, first, last):
+        return edges[(edges >= first) & (edges <= last)]
+
+    note(f"rail settled within {1e3 * RAIL_BAND_V:.0f} mV of its late band at "
+         f"{1e9 * settled:.1f} ns")
+    note(f"test window (EN high) {1e9 * en_on:.1f} to {1e9 * en_off:.1f} ns")
+    note(f"measured window {1e9 * start:.1f} to {1e9 * stop:.1f} ns")
+    note("VIN rising edges (ns): " + " ".join(f"{1e9 * t:.1f}" for t in vin_up))
+    note("VIN falling edges (ns): " + " ".join(f"{1e9 * t:.1f}" for t in vin_down))
+
+    if start > en_on:
+        raise timing.EdgeError(f"the rail settles at {1e9 * settled:.1f} ns, after EN "
+                               f"rises at {1e9 * en_on:.1f} ns")
+    if stop < en_off:
+        raise timing.EdgeError(f"tap 0 stops at {1e9 * stop:.1f} ns, before EN falls "
+                               f"at {1e9 * en_off:.1f} ns")
+    if within(vin_up, en_on, en_off).size < 1 or within(vin_down, en_on, en_off).size < 1:
+        raise timing.EdgeError("the test window holds no rising or no falling VIN edge")
+    if within(vin_up, start, stop).size < 2 or within(vin_down, start, stop).size < 2:
+        raise timing.EdgeError("the measured window holds fewer than two rising and "
+                               "two falling VIN edges")
+    return start, stop
+
+
 def supply_step(plot, window_cycles=None, reference_hz=50e6):
     if window_cycles is None:
         window_cycles = cosim_window()
     edges = timing.tap_edges(plot, TAP_LEVEL)
-    start = edges[0][SETTLE_CYCLES] if edges[0].size > SETTLE_CYCLES else np.inf
-    emit("period_dev_pct", timing.period_deviation_pct(edges[0], start))
+    start, stop = supply_window(plot, edges[0])
 
-    cycles = timing.Cycles(edges, start)
+    emit("period_dev_pct", timing.period_deviation_pct(edges[0], start, stop))
+
+    cycles = timing.Cycles(edges, start, stop)
     ring_hz = 1e6 * timing.frequency_mhz(cycles)
     level = logic_level()
     bits = read_word(plot["time"], plot["v(so)"], plot["v(tck)"], plot["v(done)"], level)

@@ -86,6 +86,100 @@ def test_missing_signoff_dir_is_an_error(monkeypatch, capsys):
 
 
 # ------------------------------------------------------------------------------
+# Supply step
+# ------------------------------------------------------------------------------
+
+SUPPLY_STOP = 255e-9
+SUPPLY_STEP = 5e-12
+TCK = 5e-9
+
+
+def supply_taps(long_periods):
+    """Tap edges of a 2.5 ns train; long_periods maps a cycle to its stretch."""
+    periods = np.full(101, PERIOD)
+    for cycle, stretch in long_periods.items():
+        periods[cycle] *= 1 + stretch
+    starts_of_cycles = 1e-9 + np.concatenate([[0.0], np.cumsum(periods)])
+    offsets = np.arange(40) * PERIOD / 40
+    return [starts_of_cycles + offset for offset in offsets]
+
+
+def supply_raw(path, taps, sag_until=20e-9, enable=(43.5e-9, 163.5e-9), vin_period=50e-9,
+               drop=("v(xip.en)",)):
+    time = np.arange(0, SUPPLY_STOP, SUPPLY_STEP)
+    vin = np.where(((time - 25e-9) % vin_period < vin_period / 2) & (time >= 25e-9), 3.1, 3.3)
+    rail = 1.8 + 0.015 * (vin - 3.2) + 0.01 * np.sin(2 * np.pi * time / PERIOD)
+    rail -= np.where(time < sag_until, 0.04, 0.0)
+    en = np.where((time >= enable[0]) & (time < enable[1]), 1.8, 0.0)
+
+    # pass bit and a count of 4 (WINDOW 2, 400 MHz against 50 MHz)
+    bits = [1] + [(4 >> shift) & 1 for shift in range(14, -1, -1)]
+    done_at = 171e-9
+    done = np.where(time >= done_at, 1.8, 0.0)
+    tck = np.where(((time + TCK / 2) % TCK) < TCK / 2, 1.8, 0.0)
+    so = np.zeros_like(time)
+    first = done_at + TCK / 2 - (done_at % TCK)
+    for index, bit in enumerate(bits):
+        begin = first + index * TCK - TCK / 2
+        so[(time >= begin) & (time < begin + TCK)] = 1.8 * bit
+
+    columns = {"v(xip.en)": en, "v(vin_source)": vin, "v(xip.xclock.vring)": rail,
+               "v(so)": so, "v(tck)": tck, "v(done)": done}
+    names = ["time"] + [f"v(tap{j})" for j in range(40)]
+    data = [time] + [square(time, tap[tap < SUPPLY_STOP], PERIOD) for tap in taps]
+    for name, column in columns.items():
+        if name not in drop:
+            names.append(name)
+            data.append(column)
+    write_raw(path, names, data)
+
+
+def test_supply_step_measures_from_the_settled_rail(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    path = tmp_path / "supply_step.raw"
+    # 6% long cycles while the rail sags, 2% long cycle inside the test window
+    supply_raw(path, supply_taps({2: 0.06, 4: 0.06, 40: 0.02}), drop=())
+    code, values = figures_of(capsys, ["supply_step", "--raw", str(path)])
+    assert code == 0
+    assert values["period_dev_pct"] == pytest.approx(2.0, abs=0.1)
+    assert values["test_ok"] == 1
+
+
+def test_supply_step_rail_settling_inside_the_test_window_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    path = tmp_path / "supply_step.raw"
+    supply_raw(path, supply_taps({40: 0.02}), sag_until=60e-9, drop=())
+    code, values = figures_of(capsys, ["supply_step", "--raw", str(path)])
+    assert code != 0 and values == {}
+
+
+@pytest.mark.parametrize("case", ["no_enable", "enable_never_falls", "slow_vin", "flat_vin"])
+def test_supply_step_window_rule_fails(tmp_path, capsys, monkeypatch, case):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    path = tmp_path / "supply_step.raw"
+    taps = supply_taps({40: 0.02})
+    if case == "no_enable":
+        supply_raw(path, taps)
+    elif case == "enable_never_falls":
+        supply_raw(path, taps, enable=(43.5e-9, 1.0), drop=())
+    elif case == "slow_vin":
+        # one VIN edge of each kind after the rail settles
+        supply_raw(path, taps, vin_period=200e-9, drop=())
+    else:
+        supply_raw(path, taps, vin_period=1.0, drop=())
+    code, values = figures_of(capsys, ["supply_step", "--raw", str(path)])
+    assert code != 0 and values == {}
+
+
+def test_settled_time_of_a_recovering_rail():
+    time = np.arange(0, 200e-9, 5e-12)
+    rail = 1.8 - 0.04 * np.exp(-time / 10e-9) + 0.002 * np.sin(2 * np.pi * time / 50e-9)
+    settled = figures.settled_time(time, rail, PERIOD, 100e-9, band=2e-3)
+    # 40 mV decays to the 2 mV band edge (plus the 2 mV wander) in about 10 ln(40/4) ns
+    assert 20e-9 < settled < 35e-9
+
+
+# ------------------------------------------------------------------------------
 # Start states
 # ------------------------------------------------------------------------------
 

@@ -17,6 +17,8 @@ Each entry is a design failure met while building the IP, with its cause and its
 4. A feed-forward capacitor of 1 pF or more left a slow tail at ss_hot, and settling passed 300 ns. The capacitor stays at 0.45 pF, and the loop's gm was raised with a 16 kOhm degeneration resistor instead.
 5. The loop bench's AC runs found no operating point, because the ring core, powered beside the regulator for its load measurement, is an oscillator with no DC solution. The bench now switches the ring's own supply off before the AC runs, and the regulator sees the ring only as its measured conductance and current.
 6. The CI run of commit 79cd7b8 gave a period deviation of 1.65 to 4.32% in bench supply_step, against the specification's 2%, at three corners out of four. The VIN step itself is not the cause. The regulator alone, with a 1.5 mA load, holds the rail within 6 mV through the same 200 mV step. The cause is the start of the bench. The operating point holds the rings still at their start state, where they draw about 0.6 mA less than when running, so the rail sags 30 to 45 mV in the first 10 ns after the rings start. The loop then needs about 100 ns to recover, because its bandwidth is set low (the 2 pF Miller capacitor on a 40 uS first stage) for the slew limit at power-up. A run of the clock alone with the same VIN step gave 2.14% at tt and 3.07% at ff_cold, with the longest periods while the rail was lowest. This is the first of three recorded attempts at the row, and it is not fixed. In AC runs of the regulator alone, with the ring as its measured conductance, a Miller capacitor four times smaller raised the loop's unity-gain frequency from 2.5 to 8.5 MHz at tt but left 31 degrees of phase margin, a follower three times wider added 2 degrees, and a gate capacitor half as wide brought 43 degrees at 11 MHz. The smaller Miller capacitor alone also raised the power-up peak to 2.22 V in a transient of the regulator alone. The follower's gate node must therefore be driven harder before the loop can be made faster, and the row stays open.
+7. The first cut with a buffered gate (a PMOS source follower between the OTA and the follower's gate, 0.5 pF Miller capacitor, no gate capacitor) gave 47 degrees of phase margin and 7.8 dB of gain margin at tt, in AC runs of the regulator alone with the ring as its measured conductance. The rail pole (the follower's gm of about 21 mS on the 210 pF rail capacitor, about 14 MHz at tt) cost 30 degrees at the 8 MHz crossing, and the OTA added about 20 degrees of its own. A resistor in series with the Miller capacitor now puts a zero near 12 MHz that takes back the phase of the rail pole. With a 0.29 pF capacitor, a 39 kOhm (85 um) resistor, 30 uA in the second stage and 80 uA in the buffer, the same runs gave 63 to 75 degrees and 13.5 to 15.8 dB over the four locked corners, and the rail came back within 5 mV 30 ns after a 0.5 mA step (4.9 mV at ss_hot, 0.7 mV at ff_cold). Bench supply_step then gave 1.24% at tt, with the rail settled 12 ns after the start.
+8. A divider of twice the resistance, to save 5 uA, left a slow tail at power-up. At ss_hot the rail came within 1% of its final value only 215 ns after the ramp, because the charge that the feed-forward capacitor puts on the tap while the rail ramps decays with the divider's time constant, which doubled. The divider stays at three units of 126 um.
 
 ## 3. Test logic
 
@@ -36,3 +38,5 @@ Each entry is a design failure met while building the IP, with its cause and its
 5. In the CI run of commit cde5ae7, ngspice stopped with a time step too small at the VIN feed node, between the 1 nH package inductor and its 0.2 ohm, in lock_random at ss_cold (130 ns) and in powerup at ff_cold (416 ns). The CI run of commit 79cd7b8 and a `signoff sim` of powerup at ff_cold stopped at the same 416.4 ns. The feed resonates lightly damped with the pin's small capacitance (several GHz), and trapezoidal integration of that resonance collapses the step when the ring's current changes fast. A 30 ohm loss resistor now sits across each feed inductor, which damps the resonance and changes the feed's impedance at 400 MHz by less than 0.5%. With it the same powerup run at ff_cold ran to its end (start 155.1 ns, peak 1.891 V, 40 locked taps).
 6. The CI run of commit 79cd7b8 did not finish within its 7200 s. Its spec check alone took 7047 s, and the four supply_step runs (305 ns each, the front end as transistors) took about 97 minutes after the steady and lock runs. Runs of a short supply_step deck showed why a nanosecond of that bench costs about six times one of the clock alone. The front end more than doubles the cost, and the co-simulated controller adds a further 65%, because ngspice takes 34 to 58% more time points and rejects up to 27% of them whenever a d_cosim instance is present (642 against 22 rejections in 8 ns with the front end). The rejections are the same with the controller's inputs tied, with other bridge and output delays, with Verilator in place of Icarus, and with irreversible = 0, so the cost is the co-simulation's own. The test now runs WINDOW = 2 (a count of about 4) with REF_CLK starting at 3 ns, and the run ends at 255 ns.
 7. A supply_step run with TCK at 333 MHz read SO mid-swing at ss_hot and ss_cold, because SO reaches its pin 1.3 to 1.8 ns after the falling TCK edge there, and a 333 MHz clock with 1 ns edges leaves 1.5 ns from its falling to its rising crossing. TCK stays at 200 MHz, which leaves 2.5 ns.
+8. Bench supply_step measured the period deviation from the fourteenth cycle of tap 0 (about 35 ns), while the rail was still recovering from the .ic start. The bench now finds the time at which the rail, averaged over one ring period, enters for good the band it keeps after the test window (widened by 2 mV). It measures from the first cycle after that to the end of the run, and it fails with no figure unless that start comes before EN rises and the window holds two rising and two falling VIN edges, one of each while EN is high.
+9. The load step added to bench regulator_loop gave no value at first, because the deck's .save list did not hold the rail. It now saves v(vring).
