@@ -17,7 +17,7 @@ Each entry is a design failure met while building the IP, with its cause and its
 4. A feed-forward capacitor of 1 pF or more left a slow tail at ss_hot, and settling passed 300 ns. The capacitor stays at 0.45 pF, and the loop's gm was raised with a 16 kOhm degeneration resistor instead.
 5. The loop bench's AC runs found no operating point, because the ring core, powered beside the regulator for its load measurement, is an oscillator with no DC solution. The bench now switches the ring's own supply off before the AC runs, and the regulator sees the ring only as its measured conductance and current.
 6. The CI run of commit 79cd7b8 gave a period deviation of 1.65 to 4.32% in bench supply_step, against the specification's 2%, at three corners out of four. The VIN step itself is not the cause. The regulator alone, with a 1.5 mA load, holds the rail within 6 mV through the same 200 mV step. The cause is the start of the bench. The operating point holds the rings still at their start state, where they draw about 0.6 mA less than when running, so the rail sags 30 to 45 mV in the first 10 ns after the rings start. The loop then needs about 100 ns to recover, because its bandwidth is set low (the 2 pF Miller capacitor on a 40 uS first stage) for the slew limit at power-up. A run of the clock alone with the same VIN step gave 2.14% at tt and 3.07% at ff_cold, with the longest periods while the rail was lowest. This is the first of three recorded attempts at the row, and it is not fixed. In AC runs of the regulator alone, with the ring as its measured conductance, a Miller capacitor four times smaller raised the loop's unity-gain frequency from 2.5 to 8.5 MHz at tt but left 31 degrees of phase margin, a follower three times wider added 2 degrees, and a gate capacitor half as wide brought 43 degrees at 11 MHz. The smaller Miller capacitor alone also raised the power-up peak to 2.22 V in a transient of the regulator alone. The follower's gate node must therefore be driven harder before the loop can be made faster, and the row stays open.
-7. The first cut with a buffered gate (a PMOS source follower between the OTA and the follower's gate, 0.5 pF Miller capacitor, no gate capacitor) gave 47 degrees of phase margin and 7.8 dB of gain margin at tt, in AC runs of the regulator alone with the ring as its measured conductance. The rail pole (the follower's gm of about 21 mS on the 210 pF rail capacitor, about 14 MHz at tt) cost 30 degrees at the 8 MHz crossing, and the OTA added about 20 degrees of its own. A resistor in series with the Miller capacitor now puts a zero near 12 MHz that takes back the phase of the rail pole. With a 0.29 pF capacitor, a 39 kOhm (85 um) resistor, 30 uA in the second stage and 80 uA in the buffer, the same runs gave 63 to 75 degrees and 13.5 to 15.8 dB over the four locked corners, and the rail came back within 5 mV 30 ns after a 0.5 mA step (4.9 mV at ss_hot, 0.7 mV at ff_cold). Bench regulator_loop then gave 67.1, 69.7, 74.6 and 64.4 degrees, 14.8, 15.5, 13.4 and 15.1 dB, and load-step settling within 5 mV of 19.1, 29.7, 16.8 and 12.8 ns (tt, ss_hot, ss_cold, ff_cold). Bench supply_step gave 1.24% at tt, with the rail settled 12 ns after the start.
+7. The first cut with a buffered gate (a PMOS source follower between the OTA and the follower's gate, 0.5 pF Miller capacitor, no gate capacitor) gave 47 degrees of phase margin and 7.8 dB of gain margin at tt, in AC runs of the regulator alone with the ring as its measured conductance. The rail pole (the follower's gm of about 21 mS on the 210 pF rail capacitor, about 14 MHz at tt) cost 30 degrees at the 8 MHz crossing, and the OTA added about 20 degrees of its own. A resistor in series with the Miller capacitor now puts a zero near 12 MHz that takes back the phase of the rail pole. With a 0.29 pF capacitor, a 39 kOhm (85 um) resistor, 30 uA in the second stage and 80 uA in the buffer, the same runs gave 63 to 75 degrees and 13.5 to 15.8 dB over the four locked corners, and the rail came back within 5 mV 30 ns after a 0.5 mA step (4.9 mV at ss_hot, 0.7 mV at ff_cold). Bench regulator_loop then gave 67.1, 69.7, 74.6 and 64.4 degrees, 14.8, 15.5, 13.4 and 15.1 dB, and load-step settling within 5 mV of 19.1, 29.7, 16.8 and 12.8 ns (tt, ss_hot, ss_cold, ff_cold). Bench supply_step gave 1.24% at tt and 1.30% at ss_hot, with the rail settled 12 and 3 ns after the start, and bench powerup gave peaks of 1.802 V and starts of 71.5 and 108.9 ns at the same corners.
 8. A divider of twice the resistance, to save 5 uA, left a slow tail at power-up. At ss_hot the rail came within 1% of its final value only 215 ns after the ramp, because the charge that the feed-forward capacitor puts on the tap while the rail ramps decays with the divider's time constant, which doubled. The divider stays at three units of 126 um.
 
 ## 3. Test logic
