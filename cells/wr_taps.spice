@@ -7,30 +7,30 @@
 * ----------------------------------------------------------------------
 .subckt wr_taps_cell node true comp vring vss
 
-* Ring-stage replica at the head of both paths. Its rise-fall difference
-* must be half a ring stage's, so that true minus complement delay tracks
-* the ring node's duty error over process and temperature. The narrow P/N
-* pair and the load inverter set that ratio, and they also keep the ring
-* node's extra load small.
-xnr  rep  node vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.34 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpr  rep  node vring vring sky130_fd_pr__pfet_01v8 w=3.40 l=0.34 ad=0.986 as=0.986 pd=7.38 ps=7.38
-* replica load
-xnl  dummy rep  vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.34 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpl  dummy rep  vring vring sky130_fd_pr__pfet_01v8 w=0.60 l=0.34 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* Ring-stage replica at the head of both paths. Its fall-rise difference
+* sets the true-to-complement delay, so that it tracks the ring node's duty
+* error over process and temperature. The replica keeps the strength of a
+* 0.42/0.34 pull-down against a 3.40/0.34 pull-up. The pull-down is a stack
+* of two 0.84/0.34 devices, which gives it four times the area, because its
+* offset set most of the tap mismatch. The pull-up at L 0.24 keeps its ratio
+* and pays for that area on the ring node.
+xnr1 rep  node mid   vss   sky130_fd_pr__nfet_01v8 w=0.84 l=0.34 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xnr2 mid  node vss   vss   sky130_fd_pr__nfet_01v8 w=0.84 l=0.34 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpr  rep  node vring vring sky130_fd_pr__pfet_01v8 w=2.40 l=0.24 ad=0.696 as=0.696 pd=5.38 ps=5.38
 
-* Both paths restore the slow replica edge with the same first inverter.
-* The complement path then passes an always-on gate where the true path
-* inverts, and the gate is sized for equal delay.
-* true path
-xnta ta   rep  vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpta ta   rep  vring vring sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xntb t    ta   vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xptb t    ta   vring vring sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* complement path
-xnca ca   rep  vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpca ca   rep  vring vring sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xncb ca   vring c     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpcb ca   vss  c     vring sky130_fd_pr__pfet_01v8 w=0.60 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* One restoring inverter serves both paths, so its area is paid once and
+* it is the replica's only load. The N width balances true and complement
+* delay at tt.
+xnm  r    rep  vss   vss   sky130_fd_pr__nfet_01v8 w=0.62 l=0.15 ad=0.180 as=0.180 pd=1.82 ps=1.82
+xpm  r    rep  vring vring sky130_fd_pr__pfet_01v8 w=2.20 l=0.15 ad=0.638 as=0.638 pd=5.02 ps=5.02
+
+* true path inverter, only its fall is timed
+xnt  t    r    vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpt  t    r    vring vring sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* complement path, always-on pass gate
+xnc  r    vring c     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpc  r    vss  c     vring sky130_fd_pr__pfet_01v8 w=0.60 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+
 * tap buffers, one input buffer and 10 fF of wire each
 xnbt true t    vss   vss   sky130_fd_pr__nfet_01v8 w=0.50 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpbt true t    vring vring sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
