@@ -8,6 +8,8 @@ Each entry is a design failure met while building the IP, with its cause and its
 2. A ring P/N ratio of 2.5 with weak PMOS devices in the link drivers gave a ring duty error of -0.8 to -1.1 LSB that differed from ring to ring. The link inverters now have P/N 3 and the ring stage P/N 6.
 3. A MOSFET width of 0.30 um lies outside the kit's model bins, and ngspice stopped with an empty netlist. Every device is now at least 0.42 um wide.
 4. In the ring mismatch runs, `.param MC_MM_SWITCH=1` placed before the kit's `.lib` section did nothing, because the section sets it back to 0, and every seed gave the same result. The parameter must follow the `.lib` line.
+5. The tap cell's replica had a single 0.42/0.34 pull-down, and its offset set most of the tap-path mismatch. With every cell driven by the same fixed node waveforms, the replica's falling edge alone gave 4.1 ps of the true path's 4.75 ps sigma, against 1.1 ps for its rising edge. The pull-down is now a stack of two 0.84/0.34 devices, as strong as the single device with four times its area (1.4 ps), and one restoring inverter serves both paths in place of two inverters and the replica's dummy load.
+6. The first stacked replica kept a 2.70/0.27 pull-up and slowed the ring by 1.8%, because its input load exceeded the landed replica's although its gate area did not. The pull-up is now 2.40/0.24, and the ring frequency at tt is within 0.1 MHz of the landed design's.
 
 ## 2. Regulator
 
