@@ -28,8 +28,6 @@ xp2  b    a    vring vring sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.3
 * driver on-resistance is small beside the resistor, which sets the strength
 xn3  c    b    vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xp3  c    b    vring vring sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
-* estimated wire
-cwire c vss 3f
 xr   c out vss sky130_fd_pr__res_high_po_0p69 l={length}
 .ends
 
@@ -43,8 +41,6 @@ xp2  a    vss  b     vring sky130_fd_pr__pfet_01v8 w=0.60 l=0.15 ad=0.174 as=0.1
 * driver on-resistance is small beside the resistor, which sets the strength
 xn3  c    b    vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xp3  c    b    vring vring sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
-* estimated wire
-cwire c vss 3f
 xr   c out vss sky130_fd_pr__res_high_po_0p69 l={length}
 .ends
 
@@ -75,27 +71,6 @@ xs32 n3_2 n3_3 vring vss wr_core_stage
 xs33 n3_3 n3_4 vring vss wr_core_stage
 xs34 n3_4 n3_0 vring vss wr_core_stage
 
-* estimated wire
-cw00 n0_0 vss 2f
-cw01 n0_1 vss 2f
-cw02 n0_2 vss 2f
-cw03 n0_3 vss 2f
-cw04 n0_4 vss 2f
-cw10 n1_0 vss 2f
-cw11 n1_1 vss 2f
-cw12 n1_2 vss 2f
-cw13 n1_3 vss 2f
-cw14 n1_4 vss 2f
-cw20 n2_0 vss 2f
-cw21 n2_1 vss 2f
-cw22 n2_2 vss 2f
-cw23 n2_3 vss 2f
-cw24 n2_4 vss 2f
-cw30 n3_0 vss 2f
-cw31 n3_1 vss 2f
-cw32 n3_2 vss 2f
-cw33 n3_3 vss 2f
-cw34 n3_4 vss 2f
 
 * main links, ring r to ring r+1
 * resistor of 18 um sets the lock rate with margin over the skip links

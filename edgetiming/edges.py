@@ -240,3 +240,43 @@ def period_deviation_pct(edges, start=0.0, stop=np.inf):
     period = np.diff(times)
     mean = np.mean(period)
     return float(100.0 * np.max(np.abs(period - mean)) / mean)
+
+
+# ------------------------------------------------------------------------------
+# Ring nodes
+# ------------------------------------------------------------------------------
+
+def node_error_lsb(edges, start=0.0, stop=np.inf):
+    """Worst distance of a ring node's mean rising edge from its ideal place.
+
+    edges[ring][node] holds the rising edges of n[ring][node], which ideally
+    come true_tap(ring, node) LSB after n[0][0]'s in each cycle of n[0][0].
+    The common offset of the 20 nodes is removed. Returns the error in LSB
+    and the (ring, node) it belongs to.
+    """
+    if len(edges) != RINGS or any(len(ring) != STAGES for ring in edges):
+        raise EdgeError(f"{RINGS} rings of {STAGES} nodes needed")
+    reference = np.asarray(edges[0][0])
+    reference = reference[(reference >= start) & (reference <= stop)]
+    if reference.size < 2:
+        raise EdgeError("node n0_0 has fewer than two rising edges in the window")
+    begin = reference[:-1]
+    period = np.diff(reference)
+    lsb = period / TAPS
+
+    places = np.zeros((RINGS, STAGES))
+    for ring in range(RINGS):
+        for node in range(STAGES):
+            times = np.asarray(edges[ring][node])
+            if times.size == 0:
+                raise EdgeError(f"node n{ring}_{node} has no rising edge")
+            ideal = begin + true_tap(ring, node) * lsb
+            nearest = times[np.argmin(np.abs(times[None, :] - ideal[:, None]), axis=1)]
+            offset = (nearest - ideal) / lsb
+            if np.any(np.abs(offset) >= TAPS / 2):
+                raise EdgeError(f"node n{ring}_{node} has no edge within half a period of its place")
+            places[ring, node] = np.mean(offset)
+
+    error = np.abs(places - np.mean(places))
+    ring, node = np.unravel_index(int(np.argmax(error)), error.shape)
+    return float(error[ring, node]), (int(ring), int(node))

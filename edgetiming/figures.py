@@ -24,6 +24,9 @@ from .shift import decode, expected_count, read_word, word_ok
 TAP_LEVEL = 0.9
 SETTLE_CYCLES = 14
 MEASURE_CYCLES = 16
+NODE_LEVEL = 0.9
+CORE_SETTLE_CYCLES = 4
+CORE_MEASURE_CYCLES = 8
 COSIM_TOP = pathlib.Path(__file__).resolve().parent.parent / "rtl" / "wr_test_ctrl_cosim.sv"
 
 
@@ -165,7 +168,20 @@ def powerup(plot, ramp_end, peak_limit=1.95, settle_pct=1.0):
     emit("locked_taps", int(np.sum(good)), 3)
 
 
+def core(plot):
+    edges = [[timing.rising_edges(plot["time"], plot[f"v(xip.n{ring}_{node})"], NODE_LEVEL)
+              for node in range(timing.STAGES)] for ring in range(timing.RINGS)]
+    reference = edges[0][0]
+    start, stop = window(reference, CORE_SETTLE_CYCLES, CORE_MEASURE_CYCLES)
+    cycles = reference[(reference >= start) & (reference <= stop)]
+    emit("freq_mhz", 1e-6 / np.mean(np.diff(cycles)))
+    error, (ring, node) = timing.node_error_lsb(edges, start, stop)
+    note(f"worst node is n{ring}_{node}")
+    emit("node_err_lsb", error)
+
+
 BENCHES = {
+    "core": core,
     "steady": steady,
     "lock_inphase": lock,
     "lock_reversed": lock,

@@ -59,6 +59,7 @@ The repository holds the following.
 | benches/ | ngspice decks, their shared includes and the generated start states |
 | edgetiming/ | the edge-timing code that reads the benches' raw files and prints their figures |
 | tests/ | tests of the edge code, their cases, and the planted faults |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | the design review table and the design failures |
+| layout/ | the Magic script that draws the ring core from its schematic's sizes, and the script of its picture |
+| signoff/ | the configurations, the locked limits and the pending list |
+| doc/ | the design review table, the design failures and a picture of the core (doc/wr_core.png, `make picture`) |
 | runs/ | recorded CI and run times |

@@ -36,3 +36,10 @@ Each entry is a design failure met while building the IP, with its cause and its
 5. In the CI run of commit cde5ae7, ngspice stopped with a time step too small at the VIN feed node, between the 1 nH package inductor and its 0.2 ohm, in lock_random at ss_cold (130 ns) and in powerup at ff_cold (416 ns). The CI run of commit 79cd7b8 and a `signoff sim` of powerup at ff_cold stopped at the same 416.4 ns. The feed resonates lightly damped with the pin's small capacitance (several GHz), and trapezoidal integration of that resonance collapses the step when the ring's current changes fast. A 30 ohm loss resistor now sits across each feed inductor, which damps the resonance and changes the feed's impedance at 400 MHz by less than 0.5%. With it the same powerup run at ff_cold ran to its end (start 155.1 ns, peak 1.891 V, 40 locked taps).
 6. The CI run of commit 79cd7b8 did not finish within its 7200 s. Its spec check alone took 7047 s, and the four supply_step runs (305 ns each, the front end as transistors) took about 97 minutes after the steady and lock runs. Runs of a short supply_step deck showed why a nanosecond of that bench costs about six times one of the clock alone. The front end more than doubles the cost, and the co-simulated controller adds a further 65%, because ngspice takes 34 to 58% more time points and rejects up to 27% of them whenever a d_cosim instance is present (642 against 22 rejections in 8 ns with the front end). The rejections are the same with the controller's inputs tied, with other bridge and output delays, with Verilator in place of Icarus, and with irreversible = 0, so the cost is the co-simulation's own. The test now runs WINDOW = 2 (a count of about 4) with REF_CLK starting at 3 ns, and the run ends at 255 ns.
 7. A supply_step run with TCK at 333 MHz read SO mid-swing at ss_hot and ss_cold, because SO reaches its pin 1.3 to 1.8 ns after the falling TCK edge there, and a 333 MHz clock with 1 ns edges leaves 1.5 ns from its falling to its rising crossing. TCK stays at 200 MHz, which leaves 2.5 ns.
+
+## 5. Layout
+
+1. The first drawn core joined every ring node through one channel track that ran the full 215 um width of the block, with the tracks 0.8 um apart. Magic extracted about 55 fF of wire on each ring node, 14 fF of it to each neighbouring track, and the core bench at tt ran at 146 MHz against 440 MHz on the schematic. Each tile now holds the resistors that arrive at its node, so a ring node leaves its tile only through one stage wire two tiles long (about 17 fF in all), and the long wires sit on the link drivers' outputs.
+2. The link drivers' outputs are the next limit. On the schematic at tt, 43 fF added to every link driver output stretched the core's period from 2.27 to 3.57 ns, and 15 fF added to every ring node stretched it to 3.11 ns. The drawn core carries 19 to 31 fF on each driver output and 17 fF on each ring node, against the schematic's estimates of 3 fF and 2 fF, and runs at about 200 MHz. A smaller tile or stronger link drivers are needed to reach the schematic's frequency.
+3. The first tiles joined their nfet and resistor guard rings inside each tile only, so LVS reported devices whose source reached vss only through the substrate. An li1 bridge now joins each tile's last ring to the next tile's first.
+4. A gap of 0.45 um between device columns made the generated pfets' nwells overlap by 0.08 um, which Magic refused ("Can't overlap those layers"). The gap stays at 0.6 um.
