@@ -66,7 +66,7 @@ proc size {subckt device key} {
     return [dict get $devices $subckt $device params $key]
 }
 
-# resistor length of a link instance: its own length= or the subcircuit default
+# resistor length of a link instance
 proc link_length {instance} {
     global instances
     set params [dict get $instances $instance params]
@@ -96,6 +96,7 @@ proc pad {layer x y width height} {
 proc mcon_at {x y} { pad locali $x $y 0.17 0.17; pad metal1 $x $y 0.29 0.29; pad mcon $x $y 0.17 0.17 }
 proc via1_at {x y} { pad metal1 $x $y 0.26 0.32; pad metal2 $x $y 0.26 0.32; pad via1 $x $y 0.26 0.26 }
 proc via2_at {x y} { pad metal2 $x $y 0.38 0.38; pad metal3 $x $y 0.40 0.40; pad via2 $x $y 0.28 0.28 }
+proc via3_at {x y} { pad metal3 $x $y 0.50 0.50; pad metal4 $x $y 0.45 0.45; pad via3 $x $y 0.32 0.32 }
 
 # device with its boundary's lower-left corner at (x, y)
 proc device {name type x y args} {
@@ -114,12 +115,10 @@ proc pfet_height {w}   { return [expr {$w + 1.31}] }
 proc strip_offset {l}  { return [expr {$l / 2.0 + 0.145}] }
 set resistor_width 1.82
 
-set gap        0.60
-set stub_width 0.40
+set gap         0.60
+set stub_width  0.40
 set track_width 0.30
 set track_pitch 0.80
-
-proc via3_at {x y} { pad metal3 $x $y 0.50 0.50; pad metal4 $x $y 0.45 0.45; pad via3 $x $y 0.32 0.32 }
 
 # ------------------------------------------------------------------------------
 # Tile of one ring node: its stage, the two link drivers leaving the node and
@@ -414,7 +413,6 @@ set fold {0 4 1 3 2}
 set rows [list [list 0 1] [list 2 3]]
 
 # tracks: stage wires of each row near it, link wires in the middle
-set ring_nets {}
 set link_nets {}
 dict for {name instance} $instances {
     switch -- [string range $name 0 1] { xm - xk { lappend link_nets $name } }
@@ -435,28 +433,26 @@ foreach row $rows mirrored {1 0} {
 
 # bottom-row shift that keeps the link stubs of the two rows apart
 # (a via3 pad in metal3 sits on each metal4 stub, so both layers count)
-set link_x {metal {}}
+set offsets {}
 foreach {kind x y layer} [dict get $shapes n0_0 pins] {
-    if {$kind in {main skip rmain rskip}} { dict lappend link_x metal $x }
+    if {$kind in {main skip rmain rskip}} { lappend offsets $x }
 }
 set best_shift 0
 set best_clear 0
 for {set step 0} {$step <= 60} {incr step} {
     set shift [expr {$step * 0.05}]
     set clear 1e9
-    foreach layer {metal} {
-        foreach a [dict get $link_x $layer] {
-            foreach b [dict get $link_x $layer] {
-                foreach period {-1 0 1} {
-                    set clear [expr {min($clear, abs($a - ($b + $shift + $period * $tile_pitch)))}]
-                }
+    foreach a $offsets {
+        foreach b $offsets {
+            foreach period {-1 0 1} {
+                set clear [expr {min($clear, abs($a - ($b + $shift + $period * $tile_pitch)))}]
             }
         }
     }
     if {$clear > $best_clear + 1e-9} { set best_clear $clear; set best_shift $shift }
 }
 
-# stubs: x, layer, net, row
+# stubs: x, pin y, layer, net, mirrored, whether the net is a ring node
 set stubs {}
 dict for {node place} $places {
     lassign $place x mirrored

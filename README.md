@@ -16,7 +16,7 @@ wiggle-ring is a transistor-level multiphase clock IP on SKY130 for the high-res
 
 ## 1 Results
 
-The figures below are on the schematic (the core is not drawn yet), from the `signoff run` of CI on a clean clone of commit 0c39c90, which ended SIGNOFF OPEN. Limits are the specification's.
+The figures below are on the schematic, from the `signoff run` of CI on a clean clone of commit 0c39c90, which ended SIGNOFF OPEN, before the core was drawn. Limits are the specification's.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -38,6 +38,19 @@ The figures below are on the schematic (the core is not drawn yet), from the `si
 Two measured rows are open. The fixed-seed mismatch run of bench steady (20 samples at tt) gave a worst spacing error from 0.26 to 0.51 LSB, and 8 of the 20 samples exceed the 0.4 LSB limit of row spacing_mismatch. Row supply_step misses its 2% at tt, ss_cold and ff_cold. The rings start from their .ic state drawing about 0.6 mA less than when running, so the rail sags 30 to 45 mV, and the regulator loop, whose unity-gain frequency is 1.7 to 3.3 MHz, takes about 100 ns to recover. The VIN step alone moves the rail by about 6 mV. These causes come from runs of the clock alone and of the regulator alone, described in Design failures, section 2. The phase model, the jitter estimate, the logic bench, the reset test and the OpenROAD flow are not built yet, so their rows are open too.
 
 The test read from SO in bench supply_step runs WINDOW = 2 with REF_CLK at 50 MHz and TCK at 200 MHz. It read pass bit 1 at every corner and counts of 4, 3, 4 and 5 against 3.94, 3.17, 3.55 and 4.81 expected (tt, ss_hot, ss_cold, ff_cold). Bench steady also prints the cycle-to-cycle spacing sigma (0.004 to 0.007 LSB over the four corners) and the mean true-to-complement offset (-0.097 to +0.054 LSB). The benches feed the supplies through 1 nH and 0.2 ohm, with a 30 ohm loss resistor across each inductor.
+
+The core is now drawn (layout/wr_core.tcl, picture in doc/wr_core.png), and every bench simulates its extraction. The drawn core runs at about half the schematic's frequency, because its wires load the ring nodes with about 17 fF each and the link drivers' outputs with 17 to 33 fF, against the schematic's estimates of 2 and 3 fF (Design failures, section 5). The following figures are at tt. The core bench ran with `signoff sim` on both views, the steady bench with `signoff sim` on the extraction, and the schematic's steady figures are CI's, above.
+
+| Figure | Schematic | Extraction |
+|---|---|---|
+| core bench, freq_mhz | 440.4 | 212.7 |
+| core bench, node_err_lsb (at most 0.25) | 0.068 | 0.177 |
+| steady, freq (MHz) | 387.3 | 210 |
+| steady, spacing (LSB) | 0.091 | 0.60 |
+| steady, ordered taps | 40 | 40 |
+| steady, power (mW) | 5.76 | 5.29 |
+
+The `signoff run` of signoff/wr_core.toml passed DRC (KLayout and Magic), LVS, the core row at the four corners (0.177, 0.176, 0.203 and 0.188 LSB at tt, ss_hot, ss_cold and ff_cold, at 212.7, 173.2, 189.1 and 254.6 MHz) and its planted fault, unfolded rings, which gave 0.39 to 0.43 LSB. On the extraction, tap 0 rose 27 times in the 130 ns of bench steady, short of the 32 its figures need, so the steady figures in the last column were taken from the same run over cycles 10 to 26 of tap 0, and `signoff sim` itself printed none.
 
 ## 2 Running it
 

@@ -40,6 +40,6 @@ Each entry is a design failure met while building the IP, with its cause and its
 ## 5. Layout
 
 1. The first drawn core joined every ring node through one channel track that ran the full 215 um width of the block, with the tracks 0.8 um apart. Magic extracted about 55 fF of wire on each ring node, 14 fF of it to each neighbouring track, and the core bench at tt ran at 146 MHz against 440 MHz on the schematic. Each tile now holds the resistors that arrive at its node, so a ring node leaves its tile only through one stage wire two tiles long (about 17 fF in all), and the long wires sit on the link drivers' outputs.
-2. The link drivers' outputs are the next limit. On the schematic at tt, 43 fF added to every link driver output stretched the core's period from 2.27 to 3.57 ns, and 15 fF added to every ring node stretched it to 3.11 ns. The drawn core carries 19 to 31 fF on each driver output and 17 fF on each ring node, against the schematic's estimates of 3 fF and 2 fF, and runs at about 200 MHz. A smaller tile or stronger link drivers are needed to reach the schematic's frequency.
+2. The link drivers' outputs are the next limit. On the schematic at tt, 43 fF added to every link driver output stretched the core's period from 2.27 to 3.57 ns, and 15 fF added to every ring node stretched it to 3.11 ns. The drawn core carries 17 to 33 fF on each driver output and 17 fF on each ring node, against the schematic's estimates of 3 fF and 2 fF, and runs at about 210 MHz. A smaller tile or stronger link drivers are needed to reach the schematic's frequency.
 3. The first tiles joined their nfet and resistor guard rings inside each tile only, so LVS reported devices whose source reached vss only through the substrate. An li1 bridge now joins each tile's last ring to the next tile's first.
 4. A gap of 0.45 um between device columns made the generated pfets' nwells overlap by 0.08 um, which Magic refused ("Can't overlap those layers"). The gap stays at 0.6 um.
