@@ -39,7 +39,7 @@ Two measured rows are open. The fixed-seed mismatch run of bench steady (20 samp
 
 The test read from SO in bench supply_step runs WINDOW = 2 with REF_CLK at 50 MHz and TCK at 200 MHz. It read pass bit 1 at every corner and counts of 4, 3, 4 and 5 against 3.94, 3.17, 3.55 and 4.81 expected (tt, ss_hot, ss_cold, ff_cold). Bench steady also prints the cycle-to-cycle spacing sigma (0.004 to 0.007 LSB over the four corners) and the mean true-to-complement offset (-0.097 to +0.054 LSB). The benches feed the supplies through 1 nH and 0.2 ohm, with a 30 ohm loss resistor across each inductor.
 
-The core is now drawn (layout/wr_core.tcl, picture in doc/wr_core.png), and every bench simulates its extraction. The drawn core runs at about half the schematic's frequency, because its wires load the ring nodes with about 17 fF each and the link drivers' outputs with 17 to 33 fF, against the schematic's estimates of 2 and 3 fF (Design failures, section 5). The following figures are at tt. The core bench ran with `signoff sim` on both views, the steady bench with `signoff sim` on the extraction, and the schematic's steady figures are CI's, above.
+The core is now drawn (layout/wr_core.tcl, picture in doc/wr_core.png), and every bench simulates its extraction. The drawn core runs at about half the schematic's frequency, because its wires load the ring nodes with about 17 fF each and the link drivers' outputs with 17 to 33 fF, against the schematic's estimates of 2 and 3 fF (Design failures, section 5). A denser redraw with one row of tiles per ring ran at 272 MHz at tt but was not kept, because its closing links climb three rows and load their drivers about three times as much as the other main links, so row core_node_error failed at ss_hot with 0.291 LSB. The following figures are at tt. The core bench ran with `signoff sim` on both views, the steady bench with `signoff sim` on the extraction, and the schematic's steady figures are CI's, above.
 
 | Figure | Schematic | Extraction |
 |---|---|---|
