@@ -62,16 +62,11 @@ proc read_netlist {path} {
 lassign [read_netlist $netlist_path] devices instances
 
 proc size {subckt device key} {
-    global devices
-    return [dict get $devices $subckt $device params $key]
+    return [dict get $::devices $subckt $device params $key]
 }
 
-# resistor length of a link instance
 proc link_length {instance} {
-    global instances
-    set params [dict get $instances $instance params]
-    if {[dict exists $params length]} { return [dict get $params length] }
-    error "no length on $instance"
+    return [dict get $::instances $instance params length]
 }
 
 # ------------------------------------------------------------------------------
@@ -86,538 +81,571 @@ proc wire {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# centred box
 proc pad {layer x y width height} {
     wire $layer [expr {$x - $width/2.0}] [expr {$y - $height/2.0}] \
         [expr {$x + $width/2.0}] [expr {$y + $height/2.0}]
 }
 
-# contacts with their metal enclosures
-proc mcon_at {x y} { pad locali $x $y 0.17 0.17; pad metal1 $x $y 0.29 0.29; pad mcon $x $y 0.17 0.17 }
+# lines of a given width along x or y
+proc hline {layer x0 x1 y width} { wire $layer $x0 [expr {$y - $width/2.0}] $x1 [expr {$y + $width/2.0}] }
+proc vline {layer x y0 y1 width} { wire $layer [expr {$x - $width/2.0}] $y0 [expr {$x + $width/2.0}] $y1 }
+
+proc mcon_at {x y} { pad locali $x $y 0.17 0.17; pad metal1 $x $y 0.32 0.32; pad mcon $x $y 0.17 0.17 }
 proc via1_at {x y} { pad metal1 $x $y 0.26 0.32; pad metal2 $x $y 0.26 0.32; pad via1 $x $y 0.26 0.26 }
 proc via2_at {x y} { pad metal2 $x $y 0.38 0.38; pad metal3 $x $y 0.40 0.40; pad via2 $x $y 0.28 0.28 }
 proc via3_at {x y} { pad metal3 $x $y 0.50 0.50; pad metal4 $x $y 0.45 0.45; pad via3 $x $y 0.32 0.32 }
 
-# device with its boundary's lower-left corner at (x, y)
+# stack from metal1 up to metal3 or metal4
+proc stack {x y top} {
+    via1_at $x $y
+    via2_at $x $y
+    if {$top eq "metal4"} { via3_at $x $y }
+}
+
+# generated device, its origin at (x, y)
 proc device {name type x y args} {
     box [um $x] [um $y] [um $x] [um $y]
-    magic::gencell sky130::$type $name {*}$args
+    magic::gencell sky130::$type $name guard 0 {*}$args
     select clear
 }
 
 # ------------------------------------------------------------------------------
-# Geometry of the kit's generated devices (boundary at the origin)
+# Geometry of the kit's devices without guard rings, origin at the lower left
 # ------------------------------------------------------------------------------
-# Guard-ring centre lines lie on the boundary; the gate is centred.
-proc mos_width  {l}    { return [expr {$l + 1.43}] }
-proc nfet_height {w}   { return [expr {$w + 1.26}] }
-proc pfet_height {w}   { return [expr {$w + 1.31}] }
-proc strip_offset {l}  { return [expr {$l / 2.0 + 0.145}] }
-set resistor_width 1.82
-
-set gap         0.60
-set stub_width  0.40
+# nfet (gate contact on top): diffusion from y 0.13, gate pad at w + 0.405
+# pfet (gate contact below):  diffusion from y 0.50 and x 0.18, gate pad at 0.18
+# resistor: poly from the origin, contact heads 2.16 long, centres 1.08 in
+proc nfet_width {l} { return [expr {$l + 0.58}] }
+proc pfet_width {l} { return [expr {$l + 0.94}] }
+proc contact_offset {l} { return [expr {$l / 2.0 + 0.145}] }
+set head_inset  1.08
+set column_gap  0.30
 set track_width 0.30
-set track_pitch 0.80
 
 # ------------------------------------------------------------------------------
-# Tile of one ring node: its stage, the two link drivers leaving the node and
-# the two link resistors arriving at it
+# Sizes
 # ------------------------------------------------------------------------------
-# Columns from left: main link stages 3 2 1, main resistor, ring stage, skip
-# resistor, skip link stages 1 2 3. The main driver is the mirror image of the
-# skip driver, so every drain faces away from the ring stage. The channel lies
-# beyond the pfet row; each resistor has its node end there and its far end,
-# which a metal4 stub brings back to the channel, beyond the nfet row.
-proc column_sizes {tile} {
-    set columns {}
-    lappend columns [list stage 1 [size wr_core_stage xn w] [size wr_core_stage xn l] \
-        [size wr_core_stage xp w] [size wr_core_stage xp l] inverter]
-    foreach side {main skip} direction {-1 1} {
-        set subckt [dict get $::instances [dict get $tile $side] type]
+# Every tile holds one ring node: its stage, the driver of its main link and
+# the driver of its skip link, in one row of columns: link stages 3 2 1, the
+# ring stage, link stages 1 2 3. A column is as wide as its widest use, so
+# every tile has the same columns.
+set link_kinds {wr_core_invert wr_core_follow}
+set names {main3 main2 main1 stage skip1 skip2 skip3}
+foreach name $names { dict set widths $name 0 }
+proc grow {name value} {
+    if {$value > [dict get $::widths $name]} { dict set ::widths $name $value }
+}
+grow stage [expr {max([nfet_width [size wr_core_stage xn l]], [pfet_width [size wr_core_stage xp l]])}]
+set wn_max [size wr_core_stage xn w]
+set wp_max [size wr_core_stage xp w]
+foreach kind $link_kinds {
+    foreach index {1 2 3} {
+        set ln [size $kind xn$index l]
+        set lp [size $kind xp$index l]
+        set wn_max [expr {max($wn_max, [size $kind xn$index w])}]
+        set wp_max [expr {max($wp_max, [size $kind xp$index w])}]
+        set width [expr {max([nfet_width $ln], [pfet_width $lp])}]
+        # pass gate: its gate ties run in li1 beside both devices
+        if {$index == 2} { set width [expr {max($width, max($ln, $lp) + 1.5)}] }
+        foreach side {main skip} { grow $side$index $width }
+    }
+}
+
+# rows of the tile
+set vss_y   -0.45
+set pfet_y  [expr {$wn_max + 1.75}]
+set chain_y [expr {round(($wn_max + 0.89) * 100) / 100.0}]
+set jog_y   [expr {$chain_y + 0.46}]
+set vring_y [expr {$pfet_y + 0.5 + $wp_max + 0.55}]
+set node_y  $chain_y
+
+# columns of the tile; a wider gap left of the stage holds the node's stack
+set x 1.2
+foreach name $names {
+    if {$name eq "stage"} { set x [expr {$x + 0.5}] }
+    dict set centre $name [expr {$x + [dict get $widths $name] / 2.0}]
+    set x [expr {$x + [dict get $widths $name] + $column_gap}]
+    if {$name eq "stage"} { set stack_x [expr {$x - [dict get $widths stage] - $column_gap - 0.4}] }
+}
+set devices_right $x
+set tile_width $devices_right
+
+# ------------------------------------------------------------------------------
+# Tile
+# ------------------------------------------------------------------------------
+proc inverter {name xc direction ln wn lp wp} {
+    global pfet_y vss_y vring_y chain_y
+    device N$name sky130_fd_pr__nfet_01v8 [expr {$xc - [nfet_width $ln]/2.0}] 0 w $wn l $ln topc 1 botc 0
+    device P$name sky130_fd_pr__pfet_01v8 [expr {$xc - [pfet_width $lp]/2.0}] $pfet_y w $wp l $lp topc 0 botc 1
+    set nmid  [expr {0.13 + $wn / 2.0}]
+    set pmid  [expr {$pfet_y + 0.5 + $wp / 2.0}]
+    set nsource [expr {$xc - $direction * [contact_offset $ln]}]
+    set psource [expr {$xc - $direction * [contact_offset $lp]}]
+    set ndrain  [expr {$xc + $direction * [contact_offset $ln]}]
+    set pdrain  [expr {$xc + $direction * [contact_offset $lp]}]
+
+    # sources to the rails, drains joined in metal2, gates in li1
+    vline metal1 $nsource $vss_y $nmid 0.23
+    via1_at $nsource $vss_y
+    vline metal1 $psource $pmid $vring_y 0.23
+    via1_at $psource $vring_y
+    via1_at $ndrain $nmid
+    via1_at $pdrain $pmid
+    vline metal2 $ndrain $nmid $pmid 0.26
+    if {$ndrain != $pdrain} { hline metal2 $ndrain $pdrain $pmid 0.32 }
+    vline locali $xc [expr {$wn + 0.32}] [expr {$pfet_y + 0.265}] 0.17
+    gate_pads $xc $wn
+    return $ndrain
+}
+
+# the generated gate pads alone are below metal1's minimum area
+proc gate_pads {xc wn} {
+    wire metal1 [expr {$xc - 0.145}] [expr {$wn + 0.29}] [expr {$xc + 0.145}] [expr {$wn + 0.59}]
+    wire metal1 [expr {$xc - 0.145}] [expr {$::pfet_y - 0.005}] [expr {$xc + 0.145}] [expr {$::pfet_y + 0.295}]
+}
+
+proc pass_gate {name xc direction ln wn lp wp} {
+    global pfet_y vss_y vring_y
+    device N$name sky130_fd_pr__nfet_01v8 [expr {$xc - [nfet_width $ln]/2.0}] 0 w $wn l $ln topc 1 botc 0
+    device P$name sky130_fd_pr__pfet_01v8 [expr {$xc - [pfet_width $lp]/2.0}] $pfet_y w $wp l $lp topc 0 botc 1
+    set nmid [expr {0.13 + $wn / 2.0}]
+    set pmid [expr {$pfet_y + 0.5 + $wp / 2.0}]
+
+    # a faces the first stage, b the driver
+    foreach side {a b} sign [list [expr {-$direction}] $direction] {
+        set xn [expr {$xc + $sign * [contact_offset $ln]}]
+        set xp [expr {$xc + $sign * [contact_offset $lp]}]
+        via1_at $xn $nmid
+        via1_at $xp $pmid
+        vline metal2 $xn $nmid $pmid 0.26
+        if {$xn != $xp} { hline metal2 $xn $xp $pmid 0.32 }
+        dict set ends $side $xn
+    }
+
+    # nfet gate to vring on the right, pfet gate to vss on the left
+    gate_pads $xc $wn
+    set reach [expr {max($ln, $lp) / 2.0 + 0.62}]
+    set ngate [expr {$wn + 0.405}]
+    set pgate [expr {$pfet_y + 0.18}]
+    hline locali $xc [expr {$xc + $reach + 0.085}] $ngate 0.17
+    vline locali [expr {$xc + $reach}] $ngate $vring_y 0.17
+    mcon_at [expr {$xc + $reach}] $vring_y
+    via1_at [expr {$xc + $reach}] $vring_y
+    hline locali [expr {$xc - $reach - 0.085}] $xc $pgate 0.17
+    vline locali [expr {$xc - $reach}] $vss_y $pgate 0.17
+    mcon_at [expr {$xc - $reach}] $vss_y
+    via1_at [expr {$xc - $reach}] $vss_y
+    return $ends
+}
+
+# a substrate tap under the nfets and a well tap over the pfets, at x
+proc taps {x} {
+    global vss_y vring_y
+    set tap_y [expr {$vring_y - 0.75}]
+    foreach diffusion {psd nsd} contact {psc nsc} y [list 0.35 $tap_y] rail [list $vss_y $vring_y] {
+        box [um [expr {$x - 0.25}]] [um [expr {$y - 0.25}]] [um [expr {$x + 0.25}]] [um [expr {$y + 0.25}]]
+        paint $diffusion
+        box [um [expr {$x - 0.085}]] [um [expr {$y - 0.085}]] [um [expr {$x + 0.085}]] [um [expr {$y + 0.085}]]
+        paint $contact
+        pad locali $x $y 0.17 0.35
+        vline locali $x $y $rail 0.17
+        mcon_at $x $rail
+        via1_at $x $rail
+    }
+}
+
+proc draw_tile {cell subckt_main subckt_skip flip} {
+    global names centre chain_y jog_y node_y vss_y vring_y pfet_y wn_max wp_max stack_x devices_right
+    load $cell
+
+    # ring stage
+    set xs [dict get $centre stage]
+    set stage_drain [inverter stage $xs 1 [size wr_core_stage xn l] [size wr_core_stage xn w] \
+        [size wr_core_stage xp l] [size wr_core_stage xp w]]
+
+    # link drivers, main to the left, skip to the right
+    set groups [expr {$flip ? {skip main} : {main skip}}]
+    set directions [expr {$flip ? {1 -1} : {-1 1}}]
+    foreach side {main skip} subckt [list $subckt_main $subckt_skip] group $groups direction $directions {
+        set previous ""
         foreach index {1 2 3} {
-            set kind inverter
-            if {$index == 2 && $subckt eq "wr_core_follow"} { set kind pass }
-            lappend columns [list $side$index $direction [size $subckt xn$index w] [size $subckt xn$index l] \
-                [size $subckt xp$index w] [size $subckt xp$index l] $kind]
-        }
-    }
-    return $columns
-}
-
-proc draw_tile {cell tile} {
-    global gap resistor_width
-    load $cell
-    set columns [column_sizes $tile]
-
-    # x of every column centre
-    set order {main3 main2 main1 rmain stage rskip skip1 skip2 skip3}
-    foreach column $columns {
-        lassign $column name direction wn ln wp lp kind
-        dict set widths $name [expr {max([mos_width $ln], [mos_width $lp])}]
-        dict set info $name $column
-    }
-    dict set widths rmain $resistor_width
-    dict set widths rskip $resistor_width
-    set x 0
-    foreach name $order {
-        set width [dict get $widths $name]
-        dict set centre $name [expr {$x + $width / 2.0}]
-        dict set left $name $x
-        dict set right $name [expr {$x + $width}]
-        set x [expr {$x + $width + $gap}]
-    }
-    set tile_width [expr {$x - $gap}]
-
-    # rows
-    set nfet_top 0
-    foreach column $columns {
-        set nfet_top [expr {max($nfet_top, [nfet_height [lindex $column 2]])}]
-    }
-    set jog_y  [expr {$nfet_top + 0.55}]
-    set bus_y  [expr {$nfet_top + 1.25}]
-    set pfet_y [expr {$nfet_top + 2.00}]
-    set pfet_top $pfet_y
-    set link_top $pfet_y
-    foreach column $columns {
-        set top [expr {$pfet_y + [pfet_height [lindex $column 4]]}]
-        set pfet_top [expr {max($pfet_top, $top)}]
-        if {[lindex $column 0] ne "stage"} { set link_top [expr {max($link_top, $top)}] }
-    }
-    set line_y [expr {$link_top + 0.45}]
-    set rail_y [expr {$pfet_top + 0.70}]
-
-    # devices
-    foreach name [lsearch -all -inline -not $order r*] {
-        lassign [dict get $info $name] name direction wn ln wp lp kind
-        set xc [dict get $centre $name]
-        device N$name sky130_fd_pr__nfet_01v8 [expr {$xc - [mos_width $ln]/2.0}] 0 w $wn l $ln topc 1 botc 0
-        if {$kind eq "pass"} {
-            device P$name sky130_fd_pr__pfet_01v8 [expr {$xc - [mos_width $lp]/2.0}] $pfet_y w $wp l $lp topc 1 botc 0
-        } else {
-            device P$name sky130_fd_pr__pfet_01v8 [expr {$xc - [mos_width $lp]/2.0}] $pfet_y w $wp l $lp topc 0 botc 1
-        }
-    }
-    foreach side {main skip} {
-        set length [link_length [dict get $tile into_$side]]
-        set base [expr {$pfet_top - $length - 5.29}]
-        device R$side sky130_fd_pr__res_high_po_0p69 [dict get $left r$side] $base l $length
-        dict set resistor_far $side [expr {$base + 1.65}]
-    }
-    set resistor_near [expr {$pfet_top - 1.65}]
-
-    # nwell over each group of pfets
-    foreach {first last} {main3 main1 stage stage skip1 skip3} {
-        wire nwell [expr {[dict get $left $first] - 0.265}] [expr {$pfet_y - 0.265}] \
-            [expr {[dict get $right $last] + 0.265}] [expr {$link_top + 0.265}]
-    }
-    # the outer groups of neighbouring tiles share one nwell
-    wire nwell [dict get $right skip3] [expr {$pfet_y - 0.265}] \
-        [expr {$tile_width + $gap + 0.265}] [expr {$link_top + 0.265}]
-    set stage_top [expr {$pfet_y + [pfet_height [lindex [dict get $info stage] 4]]}]
-    wire nwell [expr {[dict get $left stage] - 0.265}] [expr {$pfet_y - 0.265}] \
-        [expr {[dict get $right stage] + 0.265}] [expr {$stage_top + 0.265}]
-
-    # guard rings: nfet row and resistors in one chain, pfets in their groups
-    foreach a [lrange $order 0 end-1] b [lrange $order 1 end] {
-        wire locali [dict get $right $a] -0.085 [dict get $left $b] 0.085
-    }
-    wire locali [dict get $right skip3] -0.085 [expr {$tile_width + $gap}] 0.085
-    foreach {a b} {main3 main2 main2 main1 skip1 skip2 skip2 skip3} {
-        wire locali [dict get $right $a] [expr {$pfet_y - 0.085}] [dict get $left $b] [expr {$pfet_y + 0.085}]
-    }
-
-    # columns
-    foreach name [lsearch -all -inline -not $order r*] {
-        lassign [dict get $info $name] name direction wn ln wp lp kind
-        set xc [dict get $centre $name]
-        set ndrain  [expr {$xc + $direction * [strip_offset $ln]}]
-        set nsource [expr {$xc - $direction * [strip_offset $ln]}]
-        set pdrain  [expr {$xc + $direction * [strip_offset $lp]}]
-        set psource [expr {$xc - $direction * [strip_offset $lp]}]
-        set nmid  [expr {0.475 + $wn / 2.0}]
-        set ngate [expr {$wn + 0.695}]
-        if {$kind eq "pass"} {
-            set pmid  [expr {$pfet_y + 0.475 + $wp / 2.0}]
-            set pgate [expr {$pfet_y + $wp + 0.795}]
-        } else {
-            set pmid  [expr {$pfet_y + 0.835 + $wp / 2.0}]
-            set pgate [expr {$pfet_y + 0.515}]
-        }
-        dict set column_x $name [list $xc $ndrain $nsource $direction]
-        dict set column_y $name [list $pdrain $pmid]
-
-        # drains joined in metal2
-        via1_at $ndrain $nmid
-        via1_at $pdrain $pmid
-        wire metal2 [expr {$ndrain - 0.13}] $nmid [expr {$ndrain + 0.13}] $pmid
-        wire metal2 $ndrain [expr {$pmid - 0.16}] $pdrain [expr {$pmid + 0.16}]
-
-        if {$kind eq "pass"} {
-            # both strips are signal: a on the source side, b on the drain side
-            via1_at $nsource $nmid
-            via1_at $psource $pmid
-            wire metal2 [expr {$nsource - 0.13}] $nmid [expr {$nsource + 0.13}] $pmid
-            wire metal2 $nsource [expr {$pmid - 0.16}] $psource [expr {$pmid + 0.16}]
-            # nfet gate to the pfet ring (vring), pfet gate to the resistor ring (vss)
-            wire metal1 [expr {$xc - 0.145}] $ngate [expr {$xc + 0.145}] $pfet_y
-            mcon_at $xc $pfet_y
-            wire metal1 [expr {$xc - 0.15}] $pgate [expr {$xc + 0.15}] [expr {$line_y + 0.15}]
-            set ring [expr {$direction > 0 ? [dict get $right rskip] : [dict get $left rmain]}]
-            wire metal1 $xc [expr {$line_y - 0.15}] $ring [expr {$line_y + 0.15}]
-            mcon_at $ring $line_y
-        } else {
-            # sources to their own rings, gates joined in metal1
-            set nring [expr {$xc - $direction * [mos_width $ln] / 2.0}]
-            set pring [expr {$xc - $direction * [mos_width $lp] / 2.0}]
-            wire locali $nring 0.475 $nsource [expr {0.475 + $wn}]
-            wire locali $pring [expr {$pfet_y + 0.835}] $psource [expr {$pfet_y + 0.835 + $wp}]
-            wire metal1 [expr {$xc - 0.145}] $ngate [expr {$xc + 0.145}] $pgate
-        }
-    }
-
-    # chains: a drain (or pass gate b) to the next gate (or pass gate a)
-    foreach side {main skip} {
-        foreach index {1 2} {
-            lassign [dict get $column_x $side$index] fxc fdrain fsource fdir
-            lassign [dict get $column_x $side[expr {$index + 1}]] txc tdrain tsource tdir
-            if {[lindex [dict get $info $side[expr {$index + 1}]] 6] eq "pass"} {
-                set end $tsource
+            set y [expr {$index == 2 ? $chain_y : $jog_y}]
+            set xc [dict get $centre $group$index]
+            set sizes [list [size $subckt xn$index l] [size $subckt xn$index w] \
+                [size $subckt xp$index l] [size $subckt xp$index w]]
+            if {$index == 2 && $subckt eq "wr_core_follow"} {
+                set ends [pass_gate $side$index $xc $direction {*}$sizes]
+                hline metal1 $previous [dict get $ends a] $y 0.32
+                via1_at $previous $y
+                via1_at [dict get $ends a] $y
+                set previous [dict get $ends b]
             } else {
-                set end [expr {$txc - $tdir * 0.30}]
-                wire metal1 $txc [expr {$jog_y - 0.16}] $end [expr {$jog_y + 0.16}]
-                via1_at $end $jog_y
+                set drain [inverter $side$index $xc $direction {*}$sizes]
+                if {$previous ne ""} {
+                    hline metal1 $previous $xc $y 0.32
+                    via1_at $previous $y
+                    mcon_at $xc $y
+                }
+                set previous $drain
             }
-            wire metal2 $fdrain [expr {$jog_y - 0.13}] $end [expr {$jog_y + 0.13}]
         }
+        dict set driver $side $previous
     }
 
-    # node bus in metal3: first gates and the resistors' node ends
-    set bus_x {}
-    foreach name {main1 stage skip1} {
-        lassign [dict get $column_x $name] xc drain source dir
-        set x [expr {$xc - $dir * 0.60}]
-        wire metal1 $xc [expr {$bus_y - 0.16}] $x [expr {$bus_y + 0.16}]
-        via1_at $x $bus_y
-        via2_at $x $bus_y
-        lappend bus_x $x
-    }
-    wire metal3 [lindex $bus_x 0] [expr {$bus_y - 0.20}] [lindex $bus_x end] [expr {$bus_y + 0.20}]
-    foreach side {main skip} {
-        set xr [dict get $centre r$side]
-        via1_at $xr $resistor_near
-        via2_at $xr $resistor_near
-        wire metal3 [expr {$xr - 0.20}] $bus_y [expr {$xr + 0.20}] $resistor_near
-        # far end up to metal4
-        set far [dict get $resistor_far $side]
-        via1_at $xr $far
-        via2_at $xr $far
-        via3_at $xr $far
-    }
+    # node: the three first gates on an li1 bus, up to metal3 at the stack
+    hline locali [dict get $centre main1] [dict get $centre skip1] $chain_y 0.17
+    mcon_at $stack_x $node_y
+    stack $stack_x $node_y metal3
 
-    # vring: outer and stage pfet rings to the metal2 rail
-    foreach name {main3 stage skip3} {
-        set xc [dict get $centre $name]
-        set top [expr {$pfet_y + [pfet_height [lindex [dict get $info $name] 4]]}]
-        mcon_at $xc $top
-        wire metal1 [expr {$xc - 0.16}] $top [expr {$xc + 0.16}] $rail_y
-        via1_at $xc $rail_y
-    }
-    wire metal2 0 [expr {$rail_y - 0.2}] [expr {$tile_width + $gap}] [expr {$rail_y + 0.2}]
+    taps 0.55
 
-    # pins: the stubs to the channel start here
-    foreach name {stage main3 skip3} {
-        lassign [dict get $column_y $name] pdrain pmid
-        via2_at $pdrain $pmid
-        dict set pin $name [list $pdrain $pmid]
+    # one nwell over the tile's pfets and tap
+    wire nwell 0 $pfet_y $devices_right [expr {$pfet_y + $wp_max + 0.81}]
+
+    # rails across the tile and its lane
+    hline metal2 0 $::tile_width $vss_y 0.40
+    hline metal2 0 $::tile_width $vring_y 0.40
+
+    # pins: stage output and the two driver outputs
+    # The main driver leaves in metal3 below the node's row. A flipped tile
+    # has the main driver on the right and sends its skip driver left in
+    # metal2, so the skip rows of the two columns never meet in the channel.
+    set out_y [expr {$node_y + 0.9}]
+    via2_at $stage_drain $out_y
+    set main_x [dict get $driver main]
+    set skip_x [dict get $driver skip]
+    set main_y [expr {$node_y - 1.64}]
+    via2_at $main_x $main_y
+    if {$flip} {
+        set skip_pin [list $skip_x $out_y metal2]
+    } else {
+        set skip_y [expr {$node_y + 1.8}]
+        via2_at $skip_x $skip_y
+        set skip_pin [list $skip_x $skip_y metal3]
     }
-    return [dict create width $tile_width edge [expr {$rail_y + 0.5}] rail_y $rail_y pfet_y $pfet_y \
-        outer [lrange [dict get $info main3] 2 5] pins [list \
-        node   [lindex $bus_x 1]             $bus_y                          metal3 \
-        stage  {*}[dict get $pin stage]                                      metal3 \
-        main   {*}[dict get $pin main3]                                      metal3 \
-        skip   {*}[dict get $pin skip3]                                      metal3 \
-        rmain  [dict get $centre rmain]      [dict get $resistor_far main]   metal4 \
-        rskip  [dict get $centre rskip]      [dict get $resistor_far skip]   metal4]]
+    return [dict create node [list $stack_x $node_y] stage [list $stage_drain $out_y] \
+        main [list $main_x $main_y metal3] skip $skip_pin]
 }
 
 # ------------------------------------------------------------------------------
-# Dummy column at each row end: both devices shorted to their own rail
+# Dummy column at each row end: both devices off and shorted to their rails
 # ------------------------------------------------------------------------------
-proc draw_dummy {cell pfet_y wn ln wp lp} {
-    global gap
+proc draw_dummy {cell} {
+    global pfet_y vss_y vring_y
     load $cell
-    set width [expr {max([mos_width $ln], [mos_width $lp])}]
-    set xc [expr {$width / 2.0}]
-    device DN sky130_fd_pr__nfet_01v8 [expr {$xc - [mos_width $ln]/2.0}] 0 w $wn l $ln topc 1 botc 0
-    device DP sky130_fd_pr__pfet_01v8 [expr {$xc - [mos_width $lp]/2.0}] $pfet_y w $wp l $lp topc 0 botc 1
-
-    # diffusion and gate in li1 onto the ring
-    wire locali 0 0.475 $width [expr {0.475 + $wn}]
-    wire locali [expr {$xc - 0.145}] [expr {$wn + 0.665}] [expr {$xc + 0.145}] [expr {$wn + 1.26}]
-    wire locali 0 [expr {$pfet_y + 0.835}] $width [expr {$pfet_y + 0.835 + $wp}]
-    wire locali [expr {$xc - 0.145}] $pfet_y [expr {$xc + 0.145}] [expr {$pfet_y + 0.60}]
-    # the unused gate pads grown to metal1's minimum area
-    wire metal1 [expr {$xc - 0.145}] [expr {$wn + 0.635}] [expr {$xc + 0.145}] [expr {$wn + 0.995}]
-    wire metal1 [expr {$xc - 0.145}] [expr {$pfet_y + 0.27}] [expr {$xc + 0.145}] [expr {$pfet_y + 0.63}]
-
-    # rings and nwell joined to the tiles on either side
-    foreach y [list 0 $pfet_y] {
-        wire locali [expr {-$gap}] [expr {$y - 0.085}] [expr {$width + $gap}] [expr {$y + 0.085}]
+    set ln [size wr_core_stage xn l]
+    set lp [size wr_core_stage xp l]
+    set wn [size wr_core_stage xn w]
+    set wp [size wr_core_stage xp w]
+    set xc [expr {max([nfet_width $ln], [pfet_width $lp]) / 2.0 + 0.3}]
+    device DN sky130_fd_pr__nfet_01v8 [expr {$xc - [nfet_width $ln]/2.0}] 0 w $wn l $ln topc 1 botc 0
+    device DP sky130_fd_pr__pfet_01v8 [expr {$xc - [pfet_width $lp]/2.0}] $pfet_y w $wp l $lp topc 0 botc 1
+    foreach sign {-1 1} {
+        set x [expr {$xc + $sign * [contact_offset $ln]}]
+        vline metal1 $x $vss_y [expr {0.13 + $wn}] 0.23
+        via1_at $x $vss_y
+        set x [expr {$xc + $sign * [contact_offset $lp]}]
+        vline metal1 $x [expr {$pfet_y + 0.5}] $vring_y 0.23
+        via1_at $x $vring_y
     }
-    wire nwell [expr {-$gap - 0.265}] [expr {$pfet_y - 0.265}] [expr {$width + $gap + 0.265}] \
-        [expr {$pfet_y + [pfet_height $wp] + 0.265}]
+    # gates: nfet to vss and pfet to vring, in li1 beside the devices
+    gate_pads $xc $wn
+    set reach [expr {max($ln, $lp) / 2.0 + 0.62}]
+    hline locali $xc [expr {$xc + $reach + 0.085}] [expr {$wn + 0.405}] 0.17
+    vline locali [expr {$xc + $reach}] $vss_y [expr {$wn + 0.405}] 0.17
+    mcon_at [expr {$xc + $reach}] $vss_y
+    via1_at [expr {$xc + $reach}] $vss_y
+    hline locali [expr {$xc - $reach - 0.085}] $xc [expr {$pfet_y + 0.18}] 0.17
+    vline locali [expr {$xc - $reach}] [expr {$pfet_y + 0.18}] $vring_y 0.17
+    mcon_at [expr {$xc - $reach}] $vring_y
+    via1_at [expr {$xc - $reach}] $vring_y
+    taps [expr {$xc + $reach + 0.55}]
+    set width [expr {$xc + $reach + 1.1}]
+    wire nwell 0 $pfet_y $width [expr {$pfet_y + $wp + 0.81}]
+    hline metal2 0 $width $vss_y 0.40
+    hline metal2 0 $width $vring_y 0.40
     return $width
 }
 
 # ------------------------------------------------------------------------------
-# Tiles, one per ring node
+# Floorplan: ring 0 top left, 1 top right, 2 bottom right, 3 bottom left, each
+# a column of five tiles placed by translation, so node k sits at the same
+# place in every ring. Every tile row has a dummy column at each end. The
+# columns are folded (nodes 0 4 1 3 2 from the top), so every stage wire spans
+# at most two slots. Rings 1 and 2 use the flipped tile, whose main driver
+# faces the right.
 # ------------------------------------------------------------------------------
-set tiles [dict create]
-foreach ring {0 1 2 3} {
-    foreach stage {0 1 2 3 4} {
-        set node n${ring}_$stage
-        set tile [dict create node $node]
-        dict for {name instance} $instances {
-            set nodes [dict get $instance nodes]
-            set prefix [string range $name 0 1]
-            if {[lindex $nodes 0] eq $node} {
-                switch -- $prefix { xs { dict set tile stage $name } xm { dict set tile main $name } xk { dict set tile skip $name } }
-            }
-            if {[lindex $nodes 1] eq $node} {
-                switch -- $prefix { xs { dict set tile from_stage $name } xm { dict set tile into_main $name } xk { dict set tile into_skip $name } }
-            }
-        }
-        dict set tiles $node $tile
-    }
-}
-
-set shapes [dict create]
-dict for {node tile} $tiles {
-    dict set shapes $node [draw_tile tile_$node $tile]
-}
-
-# ------------------------------------------------------------------------------
-# Top: rings 0 and 1 above the channel (mirrored), rings 2 and 3 below them,
-# so the skip links cross the channel and the main links run along it.
-# Each ring is folded (stages 0 4 1 3 2), so no stage wire spans more than two
-# tiles, and every one is drawn two tiles long.
-# ------------------------------------------------------------------------------
-load wr_core
-
-set tile_width [dict get $shapes n0_0 width]
-set tile_pitch [expr {$tile_width + $gap}]
-set edge       [dict get $shapes n0_0 edge]
-set rail_y     [dict get $shapes n0_0 rail_y]
 set fold {0 4 1 3 2}
-set rows [list [list 0 1] [list 2 3]]
+set dummy_width [draw_dummy dummy]
+foreach ring {0 1 2 3} main {wr_core_invert wr_core_invert wr_core_invert wr_core_follow} \
+        skip {wr_core_follow wr_core_follow wr_core_invert wr_core_invert} flip {0 1 1 0} {
+    dict set tile_pins tile$ring [draw_tile tile$ring $main $skip $flip]
+}
+set tile_cells {tile0 tile1 tile2 tile3}
 
-# tracks: stage wires of each row near it, link wires in the middle
-set link_nets {}
+set pitch [expr {ceil(($vring_y - $vss_y + 0.55) * 10) / 10.0}]
+set vss_x   [expr {-$dummy_width - 0.6}]
+set vring_x [expr {$tile_width + $dummy_width + 0.6}]
+set step_y [expr {5 * $pitch}]
+set corner {0 {0 0} 1 {1 0} 2 {1 -1} 3 {0 -1}}
+proc node_of {net} {
+    regexp {n(\d)_(\d)} $net -> ring stage
+    return [list $ring $stage]
+}
+proc tile_y {ring stage} {
+    lassign [dict get $::corner $ring] column row
+    return [expr {$row * $::step_y - [lsearch $::fold $stage] * $::pitch}]
+}
+
+# ------------------------------------------------------------------------------
+# Resistor lanes. Every resistor stands upright in a lane next to the column
+# of its far node, with its far head level with that node's stack and its
+# body running toward the driver. Links between the columns use the channel
+# between them, and the links within a column (1 to 2, 3 to 0) lanes outside
+# it. Lanes are filled nearest the column first.
+# ------------------------------------------------------------------------------
+set lane_pitch 1.27
+set links {}
 dict for {name instance} $instances {
-    switch -- [string range $name 0 1] { xm - xk { lappend link_nets $name } }
-}
-set link_nets [lsort $link_nets]
+    set prefix [string range $name 0 1]
+    if {$prefix ni {xm xk}} continue
+    lassign [dict get $instance nodes] source target
+    lassign [node_of $source] ring stage
+    lassign [node_of $target] far_ring far_stage
+    set kind [expr {$prefix eq "xm" ? "main" : "skip"}]
+    set pin [dict get $tile_pins tile$ring $kind]
+    set pin_y [expr {[tile_y $ring $stage] + [lindex $pin 1]}]
+    set node_y_abs [expr {[tile_y $far_ring $far_stage] + $node_y}]
+    # a link within a column (1 to 2, 3 to 0) uses the column's outer lanes
+    set column [lindex [dict get $corner $far_ring] 0]
+    set side [expr {$column == [lindex [dict get $corner $ring] 0] ? "outer$column" : "inner$column"}]
 
-# tile places
-set places [dict create]
-foreach row $rows mirrored {1 0} {
-    set position 0
-    foreach ring $row {
-        foreach stage $fold {
-            dict set places n${ring}_$stage [list [expr {$position * $tile_pitch}] $mirrored]
-            incr position
+    # body toward the driver; a link within a row turns toward the middle
+    if {abs($pin_y - $node_y_abs) < $pitch / 2.0} {
+        set direction [expr {[lindex [dict get $corner $ring] 1] == 0 ? -1 : 1}]
+    } else {
+        set direction [expr {$pin_y > $node_y_abs ? 1 : -1}]
+    }
+    set span [expr {[link_length $name] + 2.0}]
+    set head_y [expr {$node_y_abs + $direction * $span}]
+    set low  [expr {min($node_y_abs, $head_y, $pin_y) - $head_inset - 0.8}]
+    set high [expr {max($node_y_abs, $head_y, $pin_y) + $head_inset + 0.8}]
+    lappend links [dict create name $name ring $ring stage $stage target $target side $side \
+        pin $pin pin_y $pin_y far_y $node_y_abs head_y $head_y length [link_length $name] \
+        low $low high $high \
+        marker [list [expr {min($node_y_abs, $head_y) - $head_inset - 0.2}] [expr {max($node_y_abs, $head_y) + $head_inset + 0.2}]]]
+}
+
+# Lanes of each side, first fit from the lowest link up. The rpm markers of
+# neighbouring lanes abut, so where two resistors overlap they must overlap
+# by a marker width at least, and otherwise keep the marker spacing.
+proc fits {link lanes lane} {
+    lassign [dict get $link marker] bottom top
+    foreach used [lindex $lanes $lane] {
+        if {[dict get $link low] < [lindex $used 1] && [lindex $used 0] < [dict get $link high]} { return 0 }
+    }
+    foreach neighbour [list [expr {$lane - 1}] [expr {$lane + 1}]] {
+        if {$neighbour < 0} continue
+        foreach used [lindex $lanes $neighbour] {
+            set overlap [expr {min($top, [lindex $used 3]) - max($bottom, [lindex $used 2])}]
+            if {$overlap > -0.84 && $overlap < 1.27} { return 0 }
         }
     }
+    return 1
 }
-
-# bottom-row shift that keeps the link stubs of the two rows apart
-# (a via3 pad in metal3 sits on each metal4 stub, so both layers count)
-set offsets {}
-foreach {kind x y layer} [dict get $shapes n0_0 pins] {
-    if {$kind in {main skip rmain rskip}} { lappend offsets $x }
-}
-set best_shift 0
-set best_clear 0
-for {set step 0} {$step <= 60} {incr step} {
-    set shift [expr {$step * 0.05}]
-    set clear 1e9
-    foreach a $offsets {
-        foreach b $offsets {
-            foreach period {-1 0 1} {
-                set clear [expr {min($clear, abs($a - ($b + $shift + $period * $tile_pitch)))}]
-            }
-        }
+foreach side {inner0 inner1 outer0 outer1} {
+    set lanes {}
+    foreach link [lsort -command {apply {{a b} {expr {[dict get $a low] < [dict get $b low] ? -1 : 1}}}} $links] {
+        if {[dict get $link side] != $side} continue
+        set lane 0
+        while {![fits $link $lanes $lane]} { incr lane }
+        while {[llength $lanes] <= $lane} { lappend lanes {} }
+        lset lanes $lane [concat [lindex $lanes $lane] [list [concat [dict get $link low] [dict get $link high] [dict get $link marker]]]]
+        dict set lane_of [dict get $link name] $lane
     }
-    if {$clear > $best_clear + 1e-9} { set best_clear $clear; set best_shift $shift }
+    dict set lane_count $side [llength $lanes]
 }
-
-# stubs: x, pin y, layer, net, mirrored, whether the net is a ring node
-set stubs {}
-dict for {node place} $places {
-    lassign $place x mirrored
-    if {!$mirrored} { set x [expr {$x + $best_shift}] }
-    dict set places $node [list $x $mirrored]
-    set tile [dict get $tiles $node]
-    foreach {kind px py layer} [dict get $shapes $node pins] {
-        switch -- $kind {
-            node  { set net $node }
-            stage { set net [lindex [dict get $instances [dict get $tile stage] nodes] 1] }
-            main  { set net [dict get $tile main] }
-            skip  { set net [dict get $tile skip] }
-            rmain { set net [dict get $tile into_main] }
-            rskip { set net [dict get $tile into_skip] }
-        }
-        lappend stubs [list [expr {$x + $px}] $py $layer $net $mirrored [expr {$kind in {node stage}}]]
+# Neighbouring lanes are as far apart as the resistors' rpm marker is wide,
+# so that the markers abut without slivers. Outer lanes are twice as far
+# apart, because their long routes to the driver run side by side.
+set lane_left [expr {$vring_x + 1.15}]
+set step_x [expr {$lane_left + ([dict get $lane_count inner0] + [dict get $lane_count inner1]) * $lane_pitch + 1.15 - $vss_x}]
+proc lane_x {side lane} {
+    switch -- $side {
+        inner0 { return [expr {$::lane_left + $lane * $::lane_pitch}] }
+        inner1 { return [expr {$::step_x + $::vss_x - 1.15 - $lane * $::lane_pitch}] }
+        outer0 { return [expr {$::vss_x - 1.15 - $lane * 2 * $::lane_pitch}] }
+        outer1 { return [expr {$::step_x + $::vring_x + 1.15 + $lane * 2 * $::lane_pitch}] }
     }
 }
 
-# stage tracks: equal length, packed into as few lines per row as will go
-set stage_span [expr {2 * $tile_pitch + 1.0}]
-foreach mirrored {0 1} {
-    set spans {}
-    foreach stub $stubs {
-        lassign $stub x py layer net row local
-        if {$row != $mirrored || !$local} continue
-        dict lappend stub_x $net $x
-    }
-    foreach net [dict keys $stub_x] {
-        if {[dict exists $places $net] && [lindex [dict get $places $net] 1] == $mirrored} {
-            set xs [dict get $stub_x $net]
-            set low  [tcl::mathfunc::min {*}$xs]
-            set high [tcl::mathfunc::max {*}$xs]
-            set middle [expr {($low + $high) / 2.0}]
-            set span [expr {max($stage_span, $high - $low + 1.0)}]
-            lappend spans [list [expr {$middle - $span / 2.0}] [expr {$middle + $span / 2.0}] $net]
-        }
-    }
-    set lines {}
-    foreach span [lsort -real -index 0 $spans] {
-        lassign $span start stop net
-        set line 0
-        while {$line < [llength $lines] && [lindex $lines $line] > $start - 1.0} { incr line }
-        if {$line == [llength $lines]} { lappend lines $stop } else { lset lines $line $stop }
-        dict set stage_track $net [list $start $stop $line $mirrored]
-    }
-    dict set stage_lines $mirrored [llength $lines]
-    unset stub_x
-}
-
-# link tracks: every link of one kind as long as the longest, packed in lines
-foreach stub $stubs {
-    lassign $stub x py layer net row local
-    if {!$local} { dict lappend link_x $net $x }
-}
-foreach kind {xm xk} {
-    set reach($kind) 0
-    foreach net [lsearch -all -inline $link_nets $kind*] {
-        set xs [dict get $link_x $net]
-        set reach($kind) [expr {max($reach($kind), [tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs] + 1.0)}]
-    }
-}
-set spans {}
-foreach net $link_nets {
-    set xs [dict get $link_x $net]
-    set middle [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
-    set half [expr {$reach([string range $net 0 1]) / 2.0}]
-    lappend spans [list [expr {$middle - $half}] [expr {$middle + $half}] $net]
-}
-set lines {}
-foreach span [lsort -real -index 0 $spans] {
-    lassign $span start stop net
-    set line 0
-    while {$line < [llength $lines] && [lindex $lines $line] > $start - 1.0} { incr line }
-    if {$line == [llength $lines]} { lappend lines $stop } else { lset lines $line $stop }
-    dict set link_track $net [list $start $stop $line]
-}
-set link_count [llength $lines]
-
-# channel lines from the bottom: bottom row's stage lines, link lines, top row's
-# one empty line keeps the stage stubs' ends clear of the link vias
-set bottom_lines [expr {[dict get $stage_lines 0] + 1}]
-set top_lines    [expr {[dict get $stage_lines 1] + 1}]
-set line_count [expr {$bottom_lines + $link_count + $top_lines}]
-set channel_bottom [expr {$edge}]
-proc line_y {index} {
-    global channel_bottom track_pitch
-    return [expr {$channel_bottom + ($index + 1) * $track_pitch}]
-}
-set channel_top [expr {[line_y $line_count]}]
-set top_origin  [expr {$channel_top + $edge}]
-
-# tiles, and a dummy column at both ends of each row
-set dummy_width [draw_dummy dummy [dict get $shapes n0_0 pfet_y] {*}[dict get $shapes n0_0 outer]]
 load wr_core
-foreach x0 [list 0 $best_shift] mirrored {1 0} {
-    foreach x [list [expr {$x0 - $gap - $dummy_width}] [expr {$x0 + 10 * $tile_pitch}]] {
-        if {$mirrored} {
-            getcell dummy v child 0 0 parent [um $x] [um $top_origin]
-        } else {
-            getcell dummy child 0 0 parent [um $x] 0
+foreach ring {0 1 2 3} {
+    lassign [dict get $corner $ring] column row
+    set x0 [expr {$column * $step_x}]
+    set y0 [expr {$row * $step_y}]
+    dict set ring_origin $ring [list $x0 $y0]
+    foreach stage {0 1 2 3 4} {
+        set y [tile_y $ring $stage]
+        foreach cell [list [lindex $tile_cells $ring] dummy dummy] x [list $x0 [expr {$x0 - $dummy_width}] [expr {$x0 + $tile_width}]] {
+            getcell $cell child 0 0 parent [um $x] [um $y]
+            select clear
         }
-        select clear
+        dict set pins n${ring}_$stage [dict get $tile_pins [lindex $tile_cells $ring]]
+        dict set origins n${ring}_$stage [list $x0 $y]
+
+        # rails out to the column's supply straps
+        hline metal2 [expr {$x0 + $vss_x - 0.25}] $x0 [expr {$y + $vss_y}] 0.40
+        hline metal2 $x0 [expr {$x0 + $vring_x + 0.25}] [expr {$y + $vring_y}] 0.40
+        via1_at [expr {$x0 + $vss_x}] [expr {$y + $vss_y}]
+        via1_at [expr {$x0 + $vring_x}] [expr {$y + $vring_y}]
     }
-}
-dict for {node place} $places {
-    lassign $place x mirrored
-    if {$mirrored} {
-        getcell tile_$node v child 0 0 parent [um $x] [um $top_origin]
-    } else {
-        getcell tile_$node child 0 0 parent [um $x] 0
-    }
-    select clear
 }
 
-# track y of every net
-dict for {net track} $stage_track {
-    lassign $track start stop line mirrored
-    set index [expr {$mirrored ? $line_count - 1 - $line : $line}]
-    dict set track_y $net [line_y $index]
-    wire metal2 $start [expr {[line_y $index] - $track_width/2.0}] $stop [expr {[line_y $index] + $track_width/2.0}]
-}
-dict for {net track} $link_track {
-    lassign $track start stop line
-    set y [line_y [expr {$bottom_lines + $line}]]
-    dict set track_y $net $y
-    wire metal2 $start [expr {$y - $track_width/2.0}] $stop [expr {$y + $track_width/2.0}]
-}
-
-# stubs: node and stage stubs cross their row's stage lines, link stubs the
-# whole channel up to the far side of the link lines
-foreach stub $stubs {
-    lassign $stub x py layer net mirrored local
-    if {$mirrored} {
-        set start [expr {$top_origin - $py}]
-        set end [line_y [expr {$local ? $line_count - $top_lines + 1 : $bottom_lines}]]
-        set end [expr {$end - 0.4}]
-    } else {
-        set start $py
-        set end [line_y [expr {$local ? $bottom_lines - 2 : $bottom_lines + $link_count - 1}]]
-        set end [expr {$end + 0.4}]
-    }
-    wire $layer [expr {$x - $stub_width/2.0}] $start [expr {$x + $stub_width/2.0}] $end
-    set y [dict get $track_y $net]
-    if {$layer eq "metal4"} { via3_at $x $y }
-    via2_at $x $y
+# pin of a node's tile in top coordinates
+proc pin_of {node kind} {
+    lassign [dict get $::origins $node] x0 y0
+    lassign [dict get $::pins $node $kind] x y layer
+    return [list [expr {$x0 + $x}] [expr {$y0 + $y}] $layer]
 }
 
 # ------------------------------------------------------------------------------
-# Supplies: vss strap on the left, vring strap on the right, both in metal1
+# Links: far head into the node's metal3 row, driver row to the lane and
+# metal4 along the lane to the driver head
 # ------------------------------------------------------------------------------
-set row_right [expr {10 * $tile_pitch + $best_shift + $dummy_width}]
-set strap_x [expr {-$gap - $dummy_width - 1.5}]
-set vring_x [expr {$row_right + 1.0}]
-foreach y [list 0 $top_origin] x0 [list $best_shift 0] {
-    set ring [expr {$x0 - $gap - $dummy_width}]
-    wire locali [expr {$strap_x - 0.1}] [expr {$y - 0.085}] [expr {$ring + 0.085}] [expr {$y + 0.085}]
-    mcon_at $strap_x $y
+# Every driver row is lengthened so that every link of its class (main and
+# closing, skip, skip into the next stage) has the same metal, and every
+# node's row so that every node has the same. The padding runs outward from
+# the column, or for a skip link on into the channel.
+set geometry {}
+set reach {main 0 skip 0 shifted 0}
+foreach link $links {
+    dict with link {
+        set kind [expr {[string index $name 1] eq "m" ? "main" : "skip"}]
+        set x [lane_x $side [dict get $lane_of $name]]
+        lassign [pin_of n${ring}_$stage $kind] px py layer
+        lassign [pin_of $target node] nx ny
+        set drive [expr {abs($px - $x) + abs($pin_y - $head_y)}]
+        set column [lindex [dict get $corner $ring] 0]
+        # skip links into the next stage form a class of their own
+        set class [expr {$kind eq "skip" && $ring >= 2 ? "shifted" : $kind}]
+        dict set reach $class [expr {max([dict get $reach $class], $drive)}]
+        dict lappend node_rows $target [list $x $nx]
+        lappend geometry [list $link $kind $class $x $px $layer $nx $drive $column]
+    }
 }
-wire metal1 [expr {$strap_x - 0.15}] 0 [expr {$strap_x + 0.15}] $top_origin
-foreach y [list $rail_y [expr {$top_origin - $rail_y}]] x0 [list $best_shift 0] {
-    wire metal2 $x0 [expr {$y - 0.2}] [expr {$vring_x + 0.2}] [expr {$y + 0.2}]
-    via1_at $vring_x $y
+
+# node rows: the metal on each side of the stack, and the longest total
+dict for {node rows} $node_rows {
+    lassign [pin_of $node node] nx
+    set left 0
+    set right 0
+    foreach row $rows {
+        lassign $row x
+        if {$x < $nx} { set left [expr {max($left, $nx - $x)}] } else { set right [expr {max($right, $x - $nx)}] }
+    }
+    dict set node_metal $node [list $left $right]
 }
-wire metal1 [expr {$vring_x - 0.15}] $rail_y [expr {$vring_x + 0.15}] [expr {$top_origin - $rail_y}]
+set node_reach 0
+dict for {node metal} $node_metal {
+    set node_reach [expr {max($node_reach, [lindex $metal 0] + [lindex $metal 1])}]
+}
+
+set resistor_count 0
+foreach item $geometry {
+    lassign $item link kind class x px layer nx drive column
+    dict with link {
+        set base [expr {min($far_y, $head_y) - $head_inset}]
+        device R$resistor_count sky130_fd_pr__res_high_po_0p69 [expr {$x - 0.345}] $base l $length
+        incr resistor_count
+
+        stack $x $far_y metal3
+        hline metal3 $x $nx $far_y $track_width
+
+        stack $x $head_y metal4
+        vline metal4 $x $head_y $pin_y $track_width
+        via3_at $x $pin_y
+        if {$layer eq "metal2"} { via2_at $x $pin_y }
+
+        set extra [expr {[dict get $reach $class] - $drive}]
+        set outward [expr {$column == 0 ? -1 : 1}]
+        if {$kind eq "main"} {
+            set ends [expr {$outward < 0 ? min($px, $x) - $extra : max($px, $x) + $extra}]
+            hline $layer $px $x $pin_y $track_width
+            hline $layer [expr {$outward < 0 ? min($px, $x) : max($px, $x)}] $ends $pin_y $track_width
+        } else {
+            set limit [expr {$column == 0 ? $step_x - 0.3 : $tile_width + 0.3}]
+            set end [expr {$x - $outward * $extra}]
+            if {($end - $limit) * $outward < 0} {
+                puts [format "warning: %s padded %.1f um short" $name [expr {abs($end - $limit)}]]
+                set end $limit
+            }
+            hline $layer $px $end $pin_y $track_width
+        }
+    }
+}
+
+# node rows lengthened outward from the stack
+dict for {node metal} $node_metal {
+    lassign [pin_of $node node] nx ny
+    lassign [node_of $node] ring
+    set outward [expr {[lindex [dict get $corner $ring] 0] == 0 ? -1 : 1}]
+    set have [lindex $metal [expr {$outward < 0 ? 0 : 1}]]
+    set extra [expr {$node_reach - [lindex $metal 0] - [lindex $metal 1]}]
+    hline metal3 $nx [expr {$nx + $outward * ($have + $extra)}] $ny $track_width
+}
+
+# ------------------------------------------------------------------------------
+# Supplies: a metal1 strap down each side of both columns, joined in metal2
+# above the top and below the bottom
+# ------------------------------------------------------------------------------
+set top    [expr {$vring_y + 1.0}]
+set bottom [expr {-$step_y - 4 * $pitch + $vss_y - 1.0}]
+foreach column {0 1} {
+    set x0 [expr {$column * $step_x}]
+    vline metal1 [expr {$x0 + $vss_x}] $bottom [expr {$vss_y + 0.2}] 0.5
+    vline metal1 [expr {$x0 + $vring_x}] [expr {$bottom + 1.0 - $pitch + $vring_y}] $top 0.5
+    via1_at [expr {$x0 + $vss_x}] $bottom
+    via1_at [expr {$x0 + $vring_x}] $top
+}
+hline metal2 $vss_x [expr {$step_x + $vss_x}] $bottom 0.5
+hline metal2 $vring_x [expr {$step_x + $vring_x}] $top 0.5
+
+# ------------------------------------------------------------------------------
+# Stage wires: metal3 from the stage output to a metal4 track of the wire's
+# own, along it to the next node's row and back in metal3 to its stack. Every
+# track is as long as the longest, and the tracks are spread over the tile.
+# ------------------------------------------------------------------------------
+set track_x {2.4 8.4 4.4 10.4 12.3}
+set stage_reach 0
+foreach stage {0 1 2 3 4} {
+    lassign [pin_of n0_$stage stage] ax ay
+    lassign [pin_of n0_[expr {($stage + 1) % 5}] node] bx by
+    set stage_reach [expr {max($stage_reach, abs($ay - $by))}]
+}
+foreach ring {0 1 2 3} {
+    lassign [dict get $ring_origin $ring] x0 y0
+    foreach stage {0 1 2 3 4} {
+        set next n${ring}_[expr {($stage + 1) % 5}]
+        lassign [pin_of n${ring}_$stage stage] ax ay
+        lassign [pin_of $next node] bx by
+        set x [expr {$x0 + [lindex $track_x $stage]}]
+        hline metal3 $ax $x $ay $track_width
+        via3_at $x $ay
+        hline metal3 $bx $x $by $track_width
+        via3_at $x $by
+        set low  [expr {min($ay, $by)}]
+        set high [expr {max($ay, $by)}]
+        set extra [expr {$stage_reach - ($high - $low)}]
+        if {$low - $extra > $y0 - 4 * $pitch} {
+            set low [expr {$low - $extra}]
+        } else {
+            set high [expr {$high + $extra}]
+        }
+        vline metal4 $x $low $high $track_width
+        dict set label_at $next [list $bx $by]
+    }
+}
 
 # ------------------------------------------------------------------------------
 # Ports in the schematic's order
@@ -627,12 +655,11 @@ proc pin {name layer x y} {
     label $name c $layer
     port make
 }
-pin vring metal1 $vring_x [expr {$top_origin / 2.0}]
-pin vss   metal1 $strap_x [expr {$top_origin / 2.0}]
+pin vring metal2 [expr {$step_x / 2.0}] $top
+pin vss   metal2 [expr {$step_x / 2.0}] $bottom
 foreach ring {0 1 2 3} {
     foreach stage {0 1 2 3 4} {
-        set node n${ring}_$stage
-        pin $node metal2 [expr {[lindex [dict get $stage_track $node] 0] + 0.2}] [dict get $track_y $node]
+        pin n${ring}_$stage metal3 {*}[dict get $label_at n${ring}_$stage]
     }
 }
 

@@ -39,18 +39,18 @@ Two measured rows are open. The fixed-seed mismatch run of bench steady (20 samp
 
 The test read from SO in bench supply_step runs WINDOW = 2 with REF_CLK at 50 MHz and TCK at 200 MHz. It read pass bit 1 at every corner and counts of 4, 3, 4 and 5 against 3.94, 3.17, 3.55 and 4.81 expected (tt, ss_hot, ss_cold, ff_cold). Bench steady also prints the cycle-to-cycle spacing sigma (0.004 to 0.007 LSB over the four corners) and the mean true-to-complement offset (-0.097 to +0.054 LSB). The benches feed the supplies through 1 nH and 0.2 ohm, with a 30 ohm loss resistor across each inductor.
 
-The core is now drawn (layout/wr_core.tcl, picture in doc/wr_core.png), and every bench simulates its extraction. The drawn core runs at about half the schematic's frequency, because its wires load the ring nodes with about 17 fF each and the link drivers' outputs with 17 to 33 fF, against the schematic's estimates of 2 and 3 fF (Design failures, section 5). A denser redraw with one row of tiles per ring ran at 272 MHz at tt but was not kept, because its closing links climb three rows and load their drivers about three times as much as the other main links, so row core_node_error failed at ss_hot with 0.291 LSB. The following figures are at tt. The core bench ran with `signoff sim` on both views, the steady bench with `signoff sim` on the extraction, and the schematic's steady figures are CI's, above.
+The core is now drawn (layout/wr_core.tcl, picture in doc/wr_core.png), and every bench simulates its extraction. Its four rings sit in the quadrants of a square, each a column of five tiles 8.5 um apart, and every link and node is padded to the metal of the longest of its class, so that loads of one kind are alike. The drawn core still runs at about 60% of the schematic's frequency, because its wiring loads the ring nodes with 13.0 to 14.7 fF and the link drivers' outputs with 6.6 to 10.3 fF, against the schematic's estimates of 2 and 3 fF (Design failures, section 5). The first cut, with 17 fF per node and 17 to 33 fF per link driver, ran at 212.7 MHz in the core bench at tt, and a redraw with one row per ring ran at 272 MHz but failed row core_node_error at ss_hot. The following figures are at tt. The core bench ran with `signoff sim` on both views, the steady bench with `signoff sim` on the extraction, and the schematic's steady figures are CI's, above.
 
 | Figure | Schematic | Extraction |
 |---|---|---|
-| core bench, freq_mhz | 440.4 | 212.7 |
-| core bench, node_err_lsb (at most 0.25) | 0.068 | 0.177 |
+| core bench, freq_mhz | 409.7 | 250.0 |
+| core bench, node_err_lsb (at most 0.25) | 0.045 | 0.192 |
 | steady, freq (MHz) | 387.3 | 210 |
 | steady, spacing (LSB) | 0.091 | 0.60 |
 | steady, ordered taps | 40 | 40 |
 | steady, power (mW) | 5.76 | 5.29 |
 
-The `signoff run` of signoff/wr_core.toml passed DRC (KLayout and Magic), LVS, the core row at the four corners (0.177, 0.176, 0.203 and 0.188 LSB at tt, ss_hot, ss_cold and ff_cold, at 212.7, 173.2, 189.1 and 254.6 MHz) and its planted fault, unfolded rings, which gave 0.39 to 0.43 LSB. On the extraction, tap 0 rose 27 times in the 130 ns of bench steady, short of the 32 its figures need, so the steady figures in the last column were taken from the same run over cycles 10 to 26 of tap 0, and `signoff sim` itself printed none.
+The `signoff run` of signoff/wr_core.toml passed DRC (KLayout and Magic), LVS, the core row at the four corners (0.192, 0.215, 0.170 and 0.152 LSB at tt, ss_hot, ss_cold and ff_cold, at 250.0, 202.5, 232.1 and 305.4 MHz) and its planted fault, uneven node padding, which gave 0.287 LSB at ss_hot (0.223, 0.187 and 0.177 at the others). The steady figures in the last column are still the first cut's and were not rerun on this extraction.
 
 ## 2 Running it
 
