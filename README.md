@@ -45,12 +45,12 @@ The core is now drawn (layout/wr_core.tcl, picture in doc/wr_core.png), and ever
 |---|---|---|
 | core bench, freq_mhz | 409.7 | 250.0 |
 | core bench, node_err_lsb (at most 0.25) | 0.045 | 0.192 |
-| steady, freq (MHz) | 387.3 | 210 |
-| steady, spacing (LSB) | 0.091 | 0.60 |
+| steady, freq (MHz) | 387.3 | 247.6 |
+| steady, spacing (LSB) | 0.091 | 0.647 |
 | steady, ordered taps | 40 | 40 |
-| steady, power (mW) | 5.76 | 5.29 |
+| steady, power (mW) | 5.76 | 5.13 |
 
-The `signoff run` of signoff/wr_core.toml passed DRC (KLayout and Magic), LVS, the core row at the four corners (0.192, 0.215, 0.170 and 0.152 LSB at tt, ss_hot, ss_cold and ff_cold, at 250.0, 202.5, 232.1 and 305.4 MHz) and its planted fault, uneven node padding, which gave 0.287 LSB at ss_hot (0.223, 0.187 and 0.177 at the others). The steady figures in the last column are still the first cut's and were not rerun on this extraction.
+The `signoff run` of signoff/wr_core.toml passed DRC (KLayout and Magic), LVS, the core row at the four corners (0.192, 0.215, 0.170 and 0.152 LSB at tt, ss_hot, ss_cold and ff_cold, at 250.0, 202.5, 232.1 and 305.4 MHz) and its planted fault, uneven node padding, which gave 0.287 LSB at ss_hot (0.223, 0.187 and 0.177 at the others). In bench steady on the extraction the taps kept their order, but the spacing error of 0.647 LSB fails its row (at most 0.25), the mean true-to-complement offset was 0.476 LSB, and `signoff sim` printed no edge_last, because tap 0 did not rise 32 times within the run.
 
 ## 2 Running it
 
