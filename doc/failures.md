@@ -41,7 +41,7 @@ Each entry is a design failure met while building the IP, with its cause and its
 
 1. The first cut of the core was sparse. Every generated device had its own guard ring, a node's tile was about 20 um wide, and the links ran as long parallel wires through a routing channel. Magic extracted about 17 fF on each ring node and 27 to 33 fF on each main link driver's output (16.5 to 20.6 fF on the skip links'), up to 9 fF of it coupling between links, against the schematic's estimates of 2 and 3 fF. The core bench ran at 212.7 MHz at tt against 440 MHz on the schematic, and bench steady at 210 against 387 MHz with a spacing error of 0.60 LSB. On the schematic at tt, 43 fF added to every link driver output stretched the core's period from 2.27 to 3.57 ns, and 15 fF added to every ring node stretched it to 3.11 ns. An earlier version, with every ring node on a channel track across the full 215 um of the block, had 55 fF per node and ran at 146 MHz. Its loads were at least alike for links of one role, the closing links' 30.7 to 32.1 fF within the other main links' 26.7 to 33.0 fF, so its core row passed.
 2. A redraw with one row of tiles per ring (ring 0 on top), devices without guard rings and one tap pair per tile was tried and not kept. Each resistor stood in a lane of its far node's tile, so a main link dropped one row and a skip link two, and the straight links' driver outputs fell to 3.2 to 4.4 fF. The core bench ran at 272.1, 222.4, 243.2 and 327.3 MHz (tt, ss_hot, ss_cold, ff_cold), but row core_node_error failed at ss_hot with 0.291 LSB (0.236, 0.244 and 0.178 at the others). In a stack of four rows the closing links from ring 3 to ring 0 must climb three rows, and with the fold's jog their driver outputs carried 12.9 to 15.0 fF. Ring 0's edges came 0.15 to 0.28 LSB late and ring 3's 0.15 to 0.29 LSB early. The skip links out of rings 2 and 3 jog by the fold as well (7.6 to 8.7 fF against 3.2 to 3.7 fF), parallel jog tracks of different links coupled by up to 2.5 fF, and the ring nodes kept 11.6 to 13.9 fF, mostly the stage wires, which span two tiles of 20 um. A scratch run of the core bench on that extraction, with capacitors added to the straight links' driver outputs to match the closing and jogging ones, gave 0.069 LSB at 260 MHz at tt and 0.091 LSB at 212 MHz at ss_hot, so the unequal driver loads alone failed the row. Four rings in a line always leave one main link three rows long. The rings must sit in the four quadrants of a square, so that every main link crosses one boundary, and a node's tile must shrink well below 20 um before the stage wires are short.
-3. The committed core has the rings in the four quadrants (ring 0 top left, then clockwise), each a column of five tiles 8.5 um apart, placed by translation and folded (nodes 0 4 1 3 2). Every resistor stands upright in a lane beside the column of its far node, with its far head level with that node, and every driver row and node row is padded to the longest of its class. Magic extracts 13.0 to 14.7 fF on the ring nodes, 8.5 to 10.3 fF on the main link driver outputs, 8.5 to 8.9 fF on the closing links', 6.6 to 7.1 fF on the skip links' and 7.5 to 8.3 fF on the skip links into the next stage, with at most 1.46 fF between two links. The core bench runs at 250.0, 202.5, 232.1 and 305.4 MHz (tt, ss_hot, ss_cold, ff_cold) with 0.192, 0.215, 0.170 and 0.152 LSB, against 409.7 MHz and 0.045 LSB on the schematic at tt. The targets of at most 6 fF on a node or a driver output are not met, for three reasons. About 7 fF of every node is coupling to vss and vring, as much as in the row-per-ring redraw, whose node wiring ran quite differently. It most likely lies in the tile (the gates and contacts of the six transistors a node drives, its via stack and the drain of the stage before), so a node below 6 fF needs a smaller tile rather than shorter wires; a single tile was not extracted to confirm this. A column of five tiles is 42.5 um tall against the 20 um a main resistor spans, so the links within a column (1 to 2, 3 to 0) need about 22 um of metal beyond the resistor. The links between the top columns and between the bottom ones have their resistors upright, so they turn back by the resistor's length, and with 26 lanes in the channel every driver row crosses up to 35 um of it. Padding every main link to the longest gives each about 70 um of metal. The driver rows of the links from rings 0 and 2 cross their own tile and couple 1.7 fF to their own node, against 0.7 fF for those of rings 1 and 3.
+3. The committed core has the rings in the four quadrants (ring 0 top left, then clockwise), each a column of five tiles 8.5 um apart, placed by translation and folded (nodes 0 4 1 3 2). Every resistor stands upright in a lane beside the column of its far node, with its far head level with that node, and every driver row and node row is padded to the longest of its class. Magic extracts 13.0 to 14.7 fF on the ring nodes, 8.5 to 10.3 fF on the main link driver outputs, 8.5 to 8.9 fF on the closing links', 6.6 to 7.1 fF on the skip links' and 7.5 to 8.3 fF on the skip links into the next stage, with at most 1.46 fF between two links. The core bench runs at 250.0, 202.5, 232.1 and 305.4 MHz (tt, ss_hot, ss_cold, ff_cold) with 0.192, 0.215, 0.170 and 0.152 LSB, against 409.7 MHz and 0.045 LSB on the schematic at tt. The targets of at most 6 fF on a node or a driver output are not met, for three reasons. About 7 fF of every node is coupling to vss and vring, as much as in the row-per-ring redraw, whose node wiring ran quite differently. It most likely lies in the tile (the gates and contacts of the six transistors a node drives, its via stack and the drain of the stage before), so a node below 6 fF needs a smaller tile rather than shorter wires; a single tile was not extracted to confirm this. A column of five tiles is 42.5 um tall against the 20 um a main resistor spans, so the links within a column (1 to 2, 3 to 0) need about 22 um of metal beyond the resistor. The links between the top columns and between the bottom ones have their resistors upright, so they turn back by the resistor's length, and with 26 lanes in the channel every driver row crosses up to 35 um of it. Padding every main link to the longest gives each about 70 um of metal. The driver rows of the links from rings 0 and 2 cross their own tile and couple about 1.7 fF to their own node, against 0.7 to 0.9 fF for those of rings 1 and 3.
 4. The rpm marker of a generated high-resistance resistor is 1.27 um wide. With lanes 1.17 um apart the markers of neighbouring resistors merged, and where two resistors overlapped by less than 1.27 um the merged marker had a neck that KLayout flagged as rpm.1a (minimum width), although Magic's DRC passed. Lanes are now 1.27 um apart, so the markers abut, and two resistors in neighbouring lanes either overlap by at least 1.27 um or keep 0.84 um apart.
 5. In the row-per-ring redraw, LVS found two shorts that Magic's DRC does not report, because touching shapes of one layer merge. The via pad on a link inverter's drain, 0.22 um from its gate, overlapped the next gate's contact pad and joined a link's nets a and b. Stage-wire tracks under a row touched the via stacks on skip resistor heads and joined two driver outputs to a ring node. The chain stubs were split over two levels in the gap between the device rows, and the tracks were kept clear of the head vias.
 6. The first tiles joined their nfet and resistor guard rings inside each tile only, so LVS reported devices whose source reached vss only through the substrate. An li1 bridge now joins each tile's last ring to the next tile's first.
