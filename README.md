@@ -16,7 +16,7 @@ wiggle-ring is a transistor-level multiphase clock IP on SKY130 for the high-res
 
 ## 1 Results
 
-The figures below are on the schematic (the core is not drawn yet), from the `signoff run` of CI on a clean clone of commit 0c39c90, which ended SIGNOFF OPEN. Limits are the specification's.
+The figures below are on the schematic, from the `signoff run` of CI on a clean clone of commit 0c39c90, which ended SIGNOFF OPEN, before the core was drawn. Limits are the specification's.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -39,6 +39,19 @@ Two measured rows are open. The fixed-seed mismatch run of bench steady (20 samp
 
 The test read from SO in bench supply_step runs WINDOW = 2 with REF_CLK at 50 MHz and TCK at 200 MHz. It read pass bit 1 at every corner and counts of 4, 3, 4 and 5 against 3.94, 3.17, 3.55 and 4.81 expected (tt, ss_hot, ss_cold, ff_cold). Bench steady also prints the cycle-to-cycle spacing sigma (0.004 to 0.007 LSB over the four corners) and the mean true-to-complement offset (-0.097 to +0.054 LSB). The benches feed the supplies through 1 nH and 0.2 ohm, with a 30 ohm loss resistor across each inductor.
 
+The core is now drawn (layout/wr_core.tcl, picture in doc/wr_core.png), and every bench simulates its extraction. Its four rings sit in the quadrants of a square, each a column of five tiles 8.5 um apart, and every link and node is padded to the metal of the longest of its class, so that loads of one kind are alike. The drawn core still runs at about 60% of the schematic's frequency, because its wiring loads the ring nodes with 13.0 to 14.7 fF and the link drivers' outputs with 6.6 to 10.3 fF, against the schematic's estimates of 2 and 3 fF (Design failures, section 5). The first cut, with 17 fF per node and 17 to 33 fF per link driver, ran at 212.7 MHz in the core bench at tt, and a redraw with one row per ring ran at 272 MHz but failed row core_node_error at ss_hot. The following figures are at tt. The core bench ran with `signoff sim` on both views, the steady bench with `signoff sim` on the extraction, and the schematic's steady figures are CI's, above.
+
+| Figure | Schematic | Extraction |
+|---|---|---|
+| core bench, freq_mhz | 409.7 | 250.0 |
+| core bench, node_err_lsb (at most 0.25) | 0.045 | 0.192 |
+| steady, freq (MHz) | 387.3 | 247.6 |
+| steady, spacing (LSB) | 0.091 | 0.647 |
+| steady, ordered taps | 40 | 40 |
+| steady, power (mW) | 5.76 | 5.13 |
+
+The `signoff run` of signoff/wr_core.toml passed DRC (KLayout and Magic), LVS, the core row at the four corners (0.192, 0.215, 0.170 and 0.152 LSB at tt, ss_hot, ss_cold and ff_cold, at 250.0, 202.5, 232.1 and 305.4 MHz) and its planted fault, uneven node padding, which gave 0.287 LSB at ss_hot (0.223, 0.187 and 0.177 at the others). In bench steady on the extraction the taps kept their order, but the spacing error of 0.647 LSB fails its row (at most 0.25), the mean true-to-complement offset was 0.476 LSB, and `signoff sim` printed no edge_last, because tap 0 did not rise 32 times within the run.
+
 ## 2 Running it
 
 The machine needs the SKY130 PDK under $PDK_ROOT, ngspice, Yosys (with read_slang), Icarus Verilog, GNU make, Python 3 with numpy and pytest, and `signoff`, the sign-off command of the project. On a fresh machine of that kind, these two commands set up and run everything:
@@ -59,6 +72,7 @@ The repository holds the following.
 | benches/ | ngspice decks, their shared includes and the generated start states |
 | edgetiming/ | the edge-timing code that reads the benches' raw files and prints their figures |
 | tests/ | tests of the edge code, their cases, and the planted faults |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | the design review table and the design failures |
+| layout/ | the Magic script that draws the ring core from its schematic's sizes, and the script of its picture |
+| signoff/ | the configurations, the locked limits and the pending list |
+| doc/ | the design review table, the design failures and a picture of the core (doc/wr_core.png, `make picture`) |
 | runs/ | recorded CI and run times |
