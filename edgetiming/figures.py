@@ -101,6 +101,13 @@ def steady(plot):
     emit("spacing_sigma_lsb", timing.spacing_sigma_lsb(cycles))
     emit("true_comp_offset_lsb", timing.true_complement_offset_lsb(cycles))
 
+    # rising ring-node edges against their ideal places, for information
+    nodes = [[timing.rising_edges(plot["time"], plot[f"v(xip.n{ring}_{node})"], NODE_LEVEL)
+              for node in range(timing.STAGES)] for ring in range(timing.RINGS)]
+    error, (ring, node) = timing.node_error_lsb(nodes, start, stop)
+    note(f"worst ring node is n{ring}_{node}")
+    emit("node_err_lsb", error)
+
     time = plot["time"]
     span = (time >= start) & (time <= stop)
     power = plot["v(vin_source)"] * -plot["i(vvin)"]

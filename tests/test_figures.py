@@ -4,17 +4,25 @@
 import numpy as np
 import pytest
 
-from edgetiming import figures, starts
+from edgetiming import edges, figures, starts
 from synthetic import square, tap_times, write_raw
 
 PERIOD = 2.5e-9
 STEP = 2e-12
 
 
-def tap_raw(path, times, stop, extra_names=(), extra_columns=()):
+def tap_raw(path, times, stop, extra_names=(), extra_columns=(), node_shift=None):
+    """Taps, and each ring node rising with its true tap (node_shift: (ring, node, LSB))."""
     time = np.arange(0, stop, STEP)
     columns = [time] + [square(time, tap, PERIOD) for tap in times]
     names = ["time"] + [f"v(tap{j})" for j in range(40)]
+    for ring in range(4):
+        for node in range(5):
+            rising = times[edges.true_tap(ring, node)]
+            if node_shift and node_shift[:2] == (ring, node):
+                rising = rising + node_shift[2] * PERIOD / 40
+            columns.append(square(time, rising, PERIOD))
+            names.append(f"v(xip.n{ring}_{node})")
     write_raw(path, names + list(extra_names), columns + [column(time) for column in extra_columns])
 
 
@@ -45,6 +53,19 @@ def test_steady_figures_from_a_known_train(tmp_path, capsys):
     assert values["ordered_taps"] == 40
     assert values["power_mw"] == pytest.approx(4.95, rel=1e-3)
     assert values["rail_drift_mv"] == pytest.approx(15.0, rel=0.02)
+    assert values["node_err_lsb"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_steady_node_error_of_one_late_node(tmp_path, capsys):
+    path = tmp_path / "steady.raw"
+    tap_raw(path, tap_times(34, PERIOD), 34 * PERIOD + 1e-9,
+            ["v(vin_source)", "i(vvin)", "v(xip.vring)"],
+            [lambda t: np.full_like(t, 3.3), lambda t: np.full_like(t, -1.5e-3),
+             lambda t: np.full_like(t, 1.8)], node_shift=(2, 3, 0.4))
+    code, values = figures_of(capsys, ["steady", "--raw", str(path)])
+    # the common offset takes a twentieth of the shift
+    assert code == 0 and values["node_err_lsb"] == pytest.approx(0.38, abs=0.01)
+    assert values["spacing_err_lsb"] == pytest.approx(0.0, abs=0.01)
 
 
 def test_steady_without_the_rail_prints_no_drift(tmp_path, capsys):
