@@ -9,14 +9,13 @@
 
 * Ring-stage replica at the head of both paths. Its fall-rise difference
 * sets the true-to-complement delay, so that it tracks the ring node's duty
-* error over process and temperature. The replica keeps the strength of a
-* 0.42/0.34 pull-down against a 3.40/0.34 pull-up. The pull-down is a stack
-* of two 0.84/0.34 devices, which gives it four times the area, because its
-* offset set most of the tap mismatch. The pull-up at L 0.24 keeps its ratio
-* and pays for that area on the ring node.
-xnr1 rep  node mid   vss   sky130_fd_pr__nfet_01v8 w=0.84 l=0.34 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xnr2 mid  node vss   vss   sky130_fd_pr__nfet_01v8 w=0.84 l=0.34 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xpr  rep  node vring vring sky130_fd_pr__pfet_01v8 w=2.40 l=0.24 ad=0.696 as=0.696 pd=5.38 ps=5.38
+* error over process and temperature. Its devices have the ring stage's
+* lengths, because the ring's long pull-down and short pull-up drift apart
+* with temperature, and a replica of other lengths does not follow. It is
+* about a third of the ring stage's strength, which gave the tracking the
+* most gain over the corners.
+xnr  rep  node vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.82 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpr  rep  node vring vring sky130_fd_pr__pfet_01v8 w=1.00 l=0.25 ad=0.290 as=0.290 pd=2.58 ps=2.58
 
 * One restoring inverter serves both paths, so its area is paid once and
 * it is the replica's only load. The N width balances true and complement
@@ -24,12 +23,13 @@ xpr  rep  node vring vring sky130_fd_pr__pfet_01v8 w=2.40 l=0.24 ad=0.696 as=0.6
 xnm  r    rep  vss   vss   sky130_fd_pr__nfet_01v8 w=0.62 l=0.15 ad=0.180 as=0.180 pd=1.82 ps=1.82
 xpm  r    rep  vring vring sky130_fd_pr__pfet_01v8 w=2.20 l=0.15 ad=0.638 as=0.638 pd=5.02 ps=5.02
 
-* true path inverter, only its fall is timed
-xnt  t    r    vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* True path inverter, only its fall is timed. Its long pull-down and the
+* wide pass gate below set the true-to-complement balance at tt.
+xnt  t    r    vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.30 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpt  t    r    vring vring sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * complement path, always-on pass gate
-xnc  r    vring c     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpc  r    vss  c     vring sky130_fd_pr__pfet_01v8 w=0.60 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xnc  r    vring c     vss   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpc  r    vss  c     vring sky130_fd_pr__pfet_01v8 w=1.20 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * tap buffers, one input buffer and 10 fF of wire each
 xnbt true t    vss   vss   sky130_fd_pr__nfet_01v8 w=0.50 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
