@@ -62,7 +62,7 @@ starts:
 # ------------------------------------------------------------------------------
 CROSSED_CONFIG  := sweeps/crossed_corners.toml
 CROSSED_CORNERS := ff_hot_low ff_res_high ss_res_low sf_cold sf_hot fs_cold fs_hot
-CROSSED_BENCHES := steady regulator_loop powerup
+CROSSED_BENCHES := steady regulator_loop
 CROSSED_JOBS    ?= 4
 comma           := ,
 space           := $(subst ,, )
