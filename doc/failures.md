@@ -10,6 +10,8 @@ Each entry is a design failure met while building the IP, with its cause and its
 4. In the ring mismatch runs, `.param MC_MM_SWITCH=1` placed before the kit's `.lib` section did nothing, because the section sets it back to 0, and every seed gave the same result. The parameter must follow the `.lib` line.
 5. The tap cell's replica had a single 0.42/0.34 pull-down, and its offset set most of the tap-path mismatch. With every cell driven by the same fixed node waveforms, the replica's falling edge alone gave 4.1 ps of the true path's 4.75 ps sigma, against 1.1 ps for its rising edge. The pull-down is now a stack of two 0.84/0.34 devices, as strong as the single device with four times its area (1.4 ps), and one restoring inverter serves both paths in place of two inverters and the replica's dummy load.
 6. The first stacked replica kept a 2.70/0.27 pull-up and slowed the ring by 1.8%, because its input load exceeded the landed replica's although its gate area did not. The pull-up is now 2.40/0.24, and the ring frequency at tt is within 0.1 MHz of the landed design's.
+7. The ring-node part of the spacing mismatch was 0.096 LSB rms per adjacent pair, against the plan's 0.05. Runs with mismatch switched off in chosen subcircuits (runs/mismatch.md, section 1) put 0.078 LSB of it in the ring stages, almost all in the 0.80/0.34 pull-down, and 0.056 LSB in the links, mostly in their minimum-size input inverters, whose threshold offset acts on the slow node edge. The pull-down is now 1.20/0.68 (three times the area, and weaker, which brought the node's falling-edge offset at tt from -0.48 to about +0.27 LSB), the pull-up 3.50/0.25 to keep the node load, and the link inputs twice the minimum width. That gave 0.058 LSB. Links 1.5 times larger in W and L gave 0.055 LSB but slowed the ring to 273 MHz, and were not kept.
+8. With the resized ring, the stacked-replica tap cell over-corrected, and bench steady read 0.26 LSB at tt and 0.46 LSB at ss_hot, with true-to-complement offsets of +0.24 and +0.38 LSB. The new ring's duty moves much more with temperature than the landed ring's, from -0.50 LSB (sf, -40 C) to +1.02 LSB (fs, 125 C), because its long pull-down and short pull-up change strength differently with temperature, and the cell's correction followed only 0.65 of that change. A replica with the ring stage's own lengths (0.42/0.82 and 1.00/0.25, about a third of the stage's strength) followed 0.86 of it, and a longer true-path pull-down (0.42/0.30) and a wider complement pass gate took out the remaining offset at tt. On the scratch bench of runs/mismatch.md without mismatch, the spacing error came to 0.085, 0.116, 0.073 and 0.090 LSB at tt, ss_hot, ss_cold and ff_cold, and 0.121 and 0.130 LSB at sf, -40 C and fs, 125 C.
 
 ## 2. Regulator
 

@@ -2,7 +2,7 @@
 
 ## 1. Ring-node sizing runs
 
-These runs sized the ring stage and the link inputs for the node-level part of the spacing error. They were made outside CI on a scratch bench: the schematic core and the tap cells of commit 7614e18 on a 1.8 V feed (1 nH and 0.2 ohm), every tap loaded by a sky130_fd_sc_hd__buf_1 and 10 fF, started near the correct mode with no device noise, 50 ns at tt, seeds 1 to 8 (or 1 to 6), 12 cycles measured after 6. The node-level spacing is taken between the ring-node edges at 0.9 V that each tap follows (the rising edge for a true tap, the falling edge for a complement tap), and its mismatch part is the rms over 40 pairs and the seeds of each spacing less its mean over the seeds. Mismatch was switched off in chosen subcircuits by a local `.param mismatch_factor=0`, which the kit's device subcircuits take up.
+These runs sized the ring stage and the link inputs for the node-level part of the spacing error. They were made outside CI on a scratch bench: the schematic core (with the estimated wire capacitors it then had, 2 fF on each node and 3 fF on each link driver output) and the tap cells of commit 7614e18 on a 1.8 V feed (1 nH and 0.2 ohm), every tap loaded by a sky130_fd_sc_hd__buf_1 and 10 fF, started near the correct mode with no device noise, 50 ns at tt, seeds 1 to 8 (or 1 to 6), 12 cycles measured after 6. The node-level spacing is taken between the ring-node edges at 0.9 V that each tap follows (the rising edge for a true tap, the falling edge for a complement tap), and its mismatch part is the rms over 40 pairs and the seeds of each spacing less its mean over the seeds. Mismatch was switched off in chosen subcircuits by a local `.param mismatch_factor=0`, which the kit's device subcircuits take up.
 
 The runs are listed in the following table. The static column is the worst mean spacing error over the seeds, and it includes the falling-edge offset of the ring node, which the tap cells cancel.
 
