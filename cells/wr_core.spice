@@ -6,11 +6,12 @@
 * ring stage
 * ----------------------------------------------------------------------
 .subckt wr_core_stage in out vring vss
-* The pull-down's offset set most of the node-level mismatch, so it has three
-* times the landed area, and its W/L is cut to bring the node's duty near 50%.
-xn   out  in   vss   vss   sky130_fd_pr__nfet_01v8 w=1.20 l=0.68 ad=0.348 as=0.348 pd=2.98 ps=2.98
-* short pull-up keeps the 250 ps stage and the node load of the landed stage
-xp   out  in   vring vring sky130_fd_pr__pfet_01v8 w=3.50 l=0.25 ad=1.015 as=1.015 pd=7.58 ps=7.58
+* The pull-down's offset set most of the node-level mismatch, so it has two
+* and a half times the landed area, and its W/L is cut to bring the node's
+* duty near 50%.
+xn   out  in   vss   vss   sky130_fd_pr__nfet_01v8 w=1.02 l=0.68 ad=0.296 as=0.296 pd=2.62 ps=2.62
+* short pull-up, sized with the pull-down for 410 MHz within the power budget
+xp   out  in   vring vring sky130_fd_pr__pfet_01v8 w=2.98 l=0.25 ad=0.864 as=0.864 pd=6.54 ps=6.54
 .ends
 
 * ----------------------------------------------------------------------
