@@ -11,7 +11,7 @@
 * duty near 50%.
 xn   out  in   vss   vss   sky130_fd_pr__nfet_01v8 w=1.02 l=0.68 ad=0.296 as=0.296 pd=2.62 ps=2.62
 * short pull-up, sized with the pull-down for 410 MHz within the power budget
-xp   out  in   vring vring sky130_fd_pr__pfet_01v8 w=3.00 l=0.25 ad=0.870 as=0.870 pd=6.58 ps=6.58
+xp   out  in   vring vring sky130_fd_pr__pfet_01v8 w=3.20 l=0.25 ad=0.928 as=0.928 pd=6.98 ps=6.98
 .ends
 
 * ----------------------------------------------------------------------

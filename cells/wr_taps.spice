@@ -25,7 +25,7 @@ xpm  r    rep  vring vring sky130_fd_pr__pfet_01v8 w=2.20 l=0.15 ad=0.638 as=0.6
 
 * True path inverter, only its fall is timed. Its long pull-down and the
 * wide pass gate below set the true-to-complement balance at tt.
-xnt  t    r    vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.33 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnt  t    r    vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.36 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpt  t    r    vring vring sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * complement path, always-on pass gate
 xnc  r    vring c     vss   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

@@ -54,5 +54,5 @@ Each entry is a design failure met while building the IP, with its cause and its
 5. In the row-per-ring redraw, LVS found two shorts that Magic's DRC does not report, because touching shapes of one layer merge. The via pad on a link inverter's drain, 0.22 um from its gate, overlapped the next gate's contact pad and joined a link's nets a and b. Stage-wire tracks under a row touched the via stacks on skip resistor heads and joined two driver outputs to a ring node. The chain stubs were split over two levels in the gap between the device rows, and the tracks were kept clear of the head vias.
 6. The first tiles joined their nfet and resistor guard rings inside each tile only, so LVS reported devices whose source reached vss only through the substrate. An li1 bridge now joins each tile's last ring to the next tile's first.
 7. A gap of 0.45 um between device columns made the generated pfets' nwells overlap by 0.08 um, which Magic refused ("Can't overlap those layers"). The gap stays at 0.6 um.
-8. The core script's metal3 rows depend on the device widths it reads. With the ring stage's pull-down at 1.02 um, pull-ups of 2.96 and 2.98 um gave 12 metal3 spacing errors (met3.2) between neighbouring via pads in Magic's DRC, while 3.00 and 3.04 um were clean. The pull-up is 3.00 um. The script's pad placement is not yet general over device widths.
+8. The core script's wiring depends on the device widths it reads. With the ring stage's pull-down at 1.02 um, pull-ups of 2.96 and 2.98 um gave 12 metal3 spacing errors (met3.2) between neighbouring via pads in Magic's DRC, and pull-ups from 3.00 to 3.10 um passed DRC but shorted link driver outputs together, which only LVS found (127 nets in the layout against 142). Pull-ups of 3.20 and 3.50 um passed both, and the ring stage was sized at 1.02/0.68 and 3.20/0.25. The script's pad placement is not yet general over device widths.
 9. The drawn core is not simulated in the IP's benches (pending row core_in_benches), and its schematic lost the estimated wire capacitors that LVS refuses. The benches therefore simulate a core with no wire at all, and the ring runs at about 410 MHz at tt where the drawn core runs at about 250 MHz.
