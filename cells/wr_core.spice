@@ -10,7 +10,7 @@
 * and a half times the landed area, and its W/L is cut to bring the node's
 * duty near 50%.
 xn   out  in   vss   vss   sky130_fd_pr__nfet_01v8 w=1.02 l=0.68 ad=0.296 as=0.296 pd=2.62 ps=2.62
-* short pull-up, sized with the pull-down for 410 MHz within the power budget
+* short pull-up, sized with the pull-down for 420 MHz within the power budget
 xp   out  in   vring vring sky130_fd_pr__pfet_01v8 w=3.20 l=0.25 ad=0.928 as=0.928 pd=6.98 ps=6.98
 .ends
 

@@ -18,3 +18,17 @@ The runs are listed in the following table. The static column is the worst mean 
 | E | 1.20/0.68, 4.20/0.30 | 0.84/0.15, 2.52/0.15 | 6 | 0.054 | 0.15 | 347.9 | 1.515 |
 
 The ring stage's pull-down (0.80/0.34, about 6.4 mV of threshold sigma) gave most of the stage part, and the link inputs most of the link part. Case D was built. It reaches 0.058 LSB rms per pair against the plan's 0.05, at 6.5% less frequency and 2% less rail current than the landed core. Case E gains 0.004 LSB for another 6.5% of frequency. A run with every link device 1.5 times larger in W and L (ring stage as A2) gave 0.055 LSB but 273 MHz, because the slower links load and delay every node.
+
+## 2. Input current budget at tt
+
+The budget of VIN current at tt and 3.3 V was set before the tap paths were sized, so that the IP comes to at most 5.6 mW on the schematic and the drawn core's wiring still fits under the specification's 6 mW. The measured currents come from bench steady at tt on the schematic of commit c86bff2, run by `signoff sim` on a scratch copy with zero-volt sources between the rail and each block, averaged over the same 16 cycles as power_mw. The landed figures are those of the same measurement on commit 7614e18.
+
+| Block | Landed (mA) | Budget (mA) | Measured (mA) |
+|---|---|---|---|
+| Regulator's own bias (VIN current less the rail's) | 0.188 | 0.17 | 0.170 |
+| Ring stages | 0.519 | 0.50 | 0.486 |
+| Links (40 drivers and resistors) | 0.398 | 0.38 | 0.390 |
+| Tap cells and tap buffers | 0.640 | 0.64 | 0.674 |
+| Total from VIN | 1.745 (5.76 mW at 387 MHz) | 1.69 (5.58 mW) | 1.721 (5.68 mW at 420 MHz) |
+
+The total is 0.08 mW over the budget and 0.32 mW under the specification's limit. The links and the tap cells are over their shares because the ring now runs at 420 MHz against the landed 387 MHz, and a node of the schematic core carries no wire (Design failures, section 5, entry 9).
