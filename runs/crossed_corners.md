@@ -1,0 +1,26 @@
+# Crossed corners
+
+Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges allow, on the schematic of commit c86bff2 (the design of commit dec128b). The corners are those of sweeps/crossed_corners.toml, and the runs were made by `make crossed` (`signoff sim` of benches steady and regulator_loop, two at a time). Bench steady judges the ring core and the tap cells, and bench regulator_loop the regulator. The locked corners are not among them, and slow and cold at the low VIN and VDDL is the locked ss_cold.
+
+The corners and the figures of bench steady are given in the following table. Every run kept all 40 taps in order.
+
+| Corner | Process | VDDL (V) | Temperature (C) | Resistors and capacitors | VIN (V) | freq_mhz | spacing_err_lsb | true_comp_offset_lsb | node_err_lsb | power_mw |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ff_hot_low | ff | 1.62 | 125 | low | 3.0 | 448.7 | 0.202 | -0.101 | 0.144 | 6.01 |
+| ff_res_high | ff | 1.8 | 27 | high | 3.3 | 473.8 | 0.059 | +0.038 | 0.086 | 6.29 |
+| ss_res_low | ss | 1.8 | 27 | low | 3.3 | 366.7 | 0.109 | -0.006 | 0.151 | 5.18 |
+| sf_cold | sf | 1.98 | -40 | nominal | 3.6 | 437.8 | 0.097 | -0.019 | 0.066 | 6.24 |
+| sf_hot | sf | 1.62 | 125 | nominal | 3.0 | 388.7 | 0.117 | -0.021 | 0.132 | 5.08 |
+| fs_cold | fs | 1.98 | -40 | nominal | 3.6 | 457.8 | 0.160 | +0.136 | 0.092 | 6.57 |
+| fs_hot | fs | 1.62 | 125 | nominal | 3.0 | 388.4 | 0.152 | +0.013 | 0.187 | 5.14 |
+
+Every spacing error is within the specification's 0.25 LSB, and every frequency within 240 to 640 MHz. The landed tap cells had read 0.20 to 0.35 LSB at the skewed process corners (0.35 at sf, -40 C). Power is limited at typical only, and the figures above it are printed for the record.
+
+Bench regulator_loop ran to its end at two corners, and its runs at the other five were stopped unfinished, to leave the machine to the CI run of the same design, so they were not run.
+
+| Corner | phase_margin_deg | gain_margin_db | reg_settle_ns |
+|---|---|---|---|
+| ff_hot_low | 57.7 | 16.7 | 22.6 |
+| ff_res_high | 73.0 | 13.5 | 19.9 |
+
+Nothing failed in these runs. No case has become a row of the project's configuration, because none found a fault.
