@@ -16,7 +16,7 @@ The corners and the figures of bench steady are given in the following table. Ev
 
 Every spacing error is within the specification's 0.25 LSB, and every frequency within 240 to 640 MHz. The landed tap cells had read 0.20 to 0.35 LSB at the skewed process corners (0.35 at sf, -40 C). Power is limited at typical only, and the figures above it are printed for the record.
 
-Bench regulator_loop ran to its end at two corners, and its runs at the other five were stopped unfinished, to leave the machine to the CI run of the same design, so they were not run.
+Bench regulator_loop ran to its end at two corners. Its runs at the other five (ss_res_low, sf_cold, sf_hot, fs_cold and fs_hot) were stopped before they finished, to leave the machine to the CI run of the same design, so those five have no figures.
 
 | Corner | phase_margin_deg | gain_margin_db | reg_settle_ns |
 |---|---|---|---|
