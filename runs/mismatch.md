@@ -32,3 +32,32 @@ The budget of VIN current at tt and 3.3 V was set before the tap paths were size
 | Total from VIN | 1.745 (5.76 mW at 387 MHz) | 1.69 (5.58 mW) | 1.721 (5.68 mW at 420 MHz) |
 
 The total is 0.08 mW over the budget and 0.32 mW under the specification's limit. The links and the tap cells are over their shares because the ring now runs at 420 MHz against the landed 387 MHz, and a node of the schematic core carries no wire (Design failures, section 5, entry 9).
+
+## 3. Mismatch run of row spacing_mismatch
+
+The 20 fixed-seed samples of bench steady at tt (seed = sample number) come from the CI run on a clean clone of commit dec128b, on the schematic. The tap-level worst is the row's figure, spacing_err_lsb. The node-level worst is node_err_lsb, the worst distance of a rising ring-node edge from its ideal place with the common offset removed, which the bench prints for information.
+
+| Sample | Tap-level worst (LSB) | Node-level worst (LSB) | True-to-complement offset (LSB) | freq_mhz | power_mw |
+|---|---|---|---|---|---|
+| 1 | 0.316 | 0.159 | +0.051 | 417.5 | 5.642 |
+| 2 | 0.321 | 0.211 | +0.073 | 416.2 | 5.641 |
+| 3 | 0.337 | 0.173 | +0.046 | 418.8 | 5.655 |
+| 4 | 0.344 | 0.172 | +0.071 | 420.6 | 5.681 |
+| 5 | 0.334 | 0.251 | +0.040 | 422.1 | 5.706 |
+| 6 | 0.299 | 0.177 | +0.088 | 419.8 | 5.656 |
+| 7 | 0.350 | 0.165 | +0.060 | 422.9 | 5.726 |
+| 8 | 0.337 | 0.152 | +0.044 | 414.0 | 5.587 |
+| 9 | 0.395 | 0.146 | +0.078 | 420.8 | 5.707 |
+| 10 | 0.249 | 0.222 | +0.043 | 419.2 | 5.663 |
+| 11 | 0.322 | 0.183 | +0.072 | 420.7 | 5.733 |
+| 12 | 0.298 | 0.180 | +0.044 | 422.0 | 5.716 |
+| 13 | 0.315 | 0.169 | +0.085 | 425.9 | 5.793 |
+| 14 | 0.269 | 0.134 | +0.036 | 420.5 | 5.651 |
+| 15 | 0.262 | 0.158 | +0.072 | 415.2 | 5.577 |
+| 16 | 0.337 | 0.198 | +0.082 | 421.0 | 5.700 |
+| 17 | 0.283 | 0.157 | +0.031 | 419.7 | 5.667 |
+| 18 | 0.321 | 0.163 | +0.070 | 418.7 | 5.683 |
+| 19 | 0.454 | 0.162 | +0.036 | 419.4 | 5.677 |
+| 20 | 0.425 | 0.183 | +0.077 | 417.6 | 5.621 |
+
+Samples 19 and 20 exceed the specification's 0.4 LSB (0.454 and 0.425 LSB), and the others lie from 0.249 to 0.395 LSB. The landed design had 8 of 20 over 0.4 LSB (worst 0.51). The ring-node sizing took the node-level part down (section 1), but the tap replica that tracks the resized ring's duty has a 0.42/0.82 pull-down, a smaller area than the stacked 0.84/0.34 pair it replaced, and the tap-path part rose again. The row stays open as its second recorded attempt.
