@@ -12,7 +12,7 @@ Each entry is a design failure met while building the IP, with its cause and its
 6. The first stacked replica kept a 2.70/0.27 pull-up and slowed the ring by 1.8%, because its input load exceeded the landed replica's although its gate area did not. The pull-up is now 2.40/0.24, and the ring frequency at tt is within 0.1 MHz of the landed design's.
 7. The ring-node part of the spacing mismatch was 0.096 LSB rms per adjacent pair, against the plan's 0.05. Runs with mismatch switched off in chosen subcircuits (runs/mismatch.md, section 1) put 0.078 LSB of it in the ring stages, almost all in the 0.80/0.34 pull-down, and 0.056 LSB in the links, mostly in their minimum-size input inverters, whose threshold offset acts on the slow node edge. The pull-down is now 1.20/0.68 (three times the area, and weaker, which brought the node's falling-edge offset at tt from -0.48 to about +0.27 LSB), the pull-up 3.50/0.25 to keep the node load, and the link inputs twice the minimum width. That gave 0.058 LSB. Links 1.5 times larger in W and L gave 0.055 LSB but slowed the ring to 273 MHz, and were not kept.
 8. With the resized ring, the stacked-replica tap cell over-corrected, and bench steady read 0.26 LSB at tt and 0.46 LSB at ss_hot, with true-to-complement offsets of +0.24 and +0.38 LSB. The new ring's duty moves much more with temperature than the landed ring's, from -0.50 LSB (sf, -40 C) to +1.02 LSB (fs, 125 C), because its long pull-down and short pull-up change strength differently with temperature, and the cell's correction followed only 0.65 of that change. A replica with the ring stage's own lengths (0.42/0.82 and 1.00/0.25, about a third of the stage's strength) followed 0.86 of it, and a longer true-path pull-down (0.42/0.30) and a wider complement pass gate took out the remaining offset at tt. On the scratch bench of runs/mismatch.md without mismatch, the spacing error came to 0.085, 0.116, 0.073 and 0.090 LSB at tt, ss_hot, ss_cold and ff_cold, and 0.121 and 0.130 LSB at sf, -40 C and fs, 125 C.
-9. Row spacing_mismatch, attempt 2 of 3. With the ring and links sized for matching (entry 7) and the tap cell of entry 8, the CI run of commit dec128b put 2 of the 20 fixed-seed samples over 0.4 LSB (0.454 and 0.425), against 8 of 20 on the landed design. The stacked tap cell of entries 5 and 6 had given 0.210 to 0.383 LSB with the landed ring, in a `signoff sim` run of its own, so the retuned replica's pull-down (0.42/0.82, 0.34 um2, against 0.57 um2 for the stack) gave back part of that gain. The row stays open. The next attempt is a replica of the ring stage's lengths with more area, of the same strength, paid for on the ring node by a smaller tap buffer input.
+9. Row spacing_mismatch, attempt 2 of 3. With the ring and links sized for matching (entry 7) and the tap cell of entry 8, the CI run of commit dec128b put 2 of the 20 fixed-seed samples over 0.4 LSB (0.454 and 0.425), against 8 of 20 on the landed design. The stacked tap cell of entries 5 and 6 had given 0.210 to 0.383 LSB with the landed ring, in a `signoff sim` run of its own, so the retuned replica's pull-down (0.42/0.82, 0.34 um2, against 0.57 um2 for the stack) gave back part of that gain. The row stays open. The next attempt is a replica with the ring stage's lengths and more area at the same strength.
 
 ## 2. Regulator
 
