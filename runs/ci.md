@@ -44,3 +44,22 @@ This commit changed only the documents and a pending reason. `.ci/run` ran again
 ## 5. Commit c31be5e
 
 This commit sets the test window in the co-simulation top alone. `.ci/run` ran on a clean clone with an empty HOME, on the same machine with nothing else running, from 05:55 to 06:44 (UTC, 2026-12-20). It ended SIGNOFF OPEN with exit code 0 and printed the same figures as the two runs above. The whole `.ci/run` took 2906 s, the spec check 2597 s and the faults check 303 s.
+
+## 6. Commit dec128b
+
+`.ci/run` ran on a clean clone with an empty HOME (and the machine's PATH, PDK_ROOT, PDK, FLOW_HOME and PYTHON_EXE), on this project's 8-core machine, from 23:07 (UTC, 2026-12-20). For its first 20 minutes two ngspice runs of `make crossed` and one scratch power run shared the machine, and from 23:53 a `signoff run` of signoff/wr_core.toml on a second clean clone of the same commit ran beside it on two cores, so the times below are long. The session ended before the run did: at 00:12 the four supply_step runs had been running for about 38 minutes and had not ended, and the faults check of signoff/wiggle_ring.toml and the run of signoff/wr_core.toml had not started. Its verdict was therefore not seen here. The build, the edge code's 68 tests and the steady, lock, powerup and regulator_loop runs had ended, and every figure they printed is in the README's table. The `signoff run` of signoff/wr_core.toml on the second clone ended SIGNOFF PASS (DRC, LVS, PEX, the core row at four corners and the planted layout fault).
+
+The CPU minutes of each bench, taken from each run's deck and log times, are given in the following table. The supply_step runs had written no log line since their start, so their time is the 38 minutes seen and not more.
+
+| Configuration | Bench | Runs | CPU minutes | Longest run (min) |
+|---|---|---|---|---|
+| wiggle_ring | steady (4 corners and 20 samples) | 24 | 150 | 8.7 |
+| wiggle_ring | lock_inphase | 4 | 27 | 7.2 |
+| wiggle_ring | lock_reversed | 4 | 27 | 7.4 |
+| wiggle_ring | lock_random | 4 | 25 | 7.1 |
+| wiggle_ring | powerup | 4 | 97 | 26.8 |
+| wiggle_ring | regulator_loop | 4 | 21 | 6.5 |
+| wiggle_ring | supply_step | 4 | at least 152 | at least 38, not ended |
+| wr_core (second clone) | core, with its fault | 8 | about 20 | about 3 |
+
+The longest run is supply_step, over the 30-minute run budget on this loaded machine. The powerup runs, at 21 to 27 minutes, took about twice their time of the last CI run, because the machine ran ten ngspice processes at once.
