@@ -33,13 +33,13 @@ The figures below come from the `signoff run` of CI on a clean clone of commit d
 | startup (ns) | at most 500 | 71.2 | 109.0 | 103.7 | 41.1 |
 | startup_overshoot, own row (V) | at most 1.95 | 1.802 | 1.803 | 1.802 | 1.802 |
 | function_powerup (taps) | 40, tt only | 40 |  |  |  |
-| reg_phase_margin (deg) | at least 45 | 66.6 | 69.2 | 74.2 | — |
-| reg_gain_margin (dB) | at least 10 | 14.9 | 15.6 | 13.5 | — |
+| reg_phase_margin (deg) | at least 45 | 66.6 | 69.2 | 74.2 | 64.1 |
+| reg_gain_margin (dB) | at least 10 | 14.9 | 15.6 | 13.5 | 15.1 |
 | core_node_error, extracted core (LSB) | at most 0.25 | 0.239 | 0.248 | 0.218 | 0.209 |
 
 Row spacing_mismatch is open. In the fixed-seed mismatch run of bench steady (20 samples at tt), samples 19 and 20 exceed 0.4 LSB (0.454 and 0.425 LSB) and the other 18 lie from 0.249 to 0.395 LSB, against 8 of 20 over the limit on the landed design. The ring's pull-down and the link inputs were sized for matching, which took the node-level part from 0.096 to 0.058 LSB rms per adjacent pair. The tap replica was then rebuilt with the ring stage's own lengths so that the tap cells follow the ring's duty over temperature and process skew, and its smaller pull-down raised the tap-path part again. runs/mismatch.md records the sizing runs, the input current budget and each sample, and Design failures, section 1, the causes. This is the row's second recorded attempt.
 
-The regulator now drives its follower's gate through a PMOS source follower, with a resistor in series with a smaller Miller capacitor, and in bench regulator_loop the rail comes back within 5 mV 17 to 30 ns after a 0.5 mA step (reg_settle_ns). Bench supply_step measures from the first cycle on a settled rail, and fails unless that window holds the whole test window with a rising and a falling VIN edge inside it and two of each in all. Bench steady prints the rail's drift over its measured window (0.9 to 1.6 mV over the four corners) and the node-level error of the rising ring-node edges (0.060 to 0.196 LSB).
+The regulator now drives its follower's gate through a PMOS source follower, with a resistor in series with a smaller Miller capacitor, and in bench regulator_loop the rail comes back within 5 mV 13 to 30 ns after a 0.5 mA step (reg_settle_ns). Bench supply_step measures from the first cycle on a settled rail, and fails unless that window holds the whole test window with a rising and a falling VIN edge inside it and two of each in all. Bench steady prints the rail's drift over its measured window (0.9 to 1.6 mV over the four corners) and the node-level error of the rising ring-node edges (0.060 to 0.196 LSB).
 
 The core is drawn (layout/wr_core.tcl, picture in doc/wr_core.png) and passes DRC in KLayout and Magic, LVS, its own row core_node_error at the four corners and its planted fault (uneven node padding) in signoff/wr_core.toml. Its four rings sit in the quadrants of a square, each a column of five tiles, with every link and node padded to the longest of its kind. The drawn core is not yet simulated in the IP's benches. Its wiring puts 13 to 15 fF on each ring node and 7 to 10 fF on each link driver's output, and on its extraction the ring runs at 244 MHz in bench core at tt and 197 MHz at ss_hot, against 420 MHz at tt in bench steady on the schematic. A run of bench steady on the extraction of an earlier version of the same layout (commit 52b75e6) gave 247.6 MHz at tt and a spacing error of 0.647 LSB. The IP's benches therefore simulate the schematic core, which carries no wire because LVS refuses the estimated wire capacitors, and the pending row core_in_benches holds this. Design failures, section 5, records the three layouts drawn and why each is too slow.
 
