@@ -16,7 +16,7 @@ wiggle-ring is a transistor-level multiphase clock IP on SKY130 for the high-res
 
 ## 1 Results
 
-The figures below come from the `signoff run` of CI on a clean clone of commit dec128b, which ended SIGNOFF OPEN. Every row of signoff/wiggle_ring.toml is simulated on the schematic, with the core as its schematic, and the last row is simulated on the extracted core in signoff/wr_core.toml. Limits are the specification's. A dash marks a figure that the run had not yet printed when this table was written (the four supply_step runs had run 33 minutes and not ended); the core row comes from a `signoff run` of signoff/wr_core.toml on a second clean clone of the same commit, which ended SIGNOFF PASS.
+The figures below come from the `signoff run` of CI on a clean clone of commit dec128b, which ended SIGNOFF OPEN. Every row of signoff/wiggle_ring.toml is simulated on the schematic, with the core as its schematic, and the last row is simulated on the extracted core in signoff/wr_core.toml. Limits are the specification's. A dash marks a figure that the run had not yet printed when this table was written (at 00:20 the supply_step run at ss_hot had ended and the other three had run about 45 minutes); the core row comes from a `signoff run` of signoff/wr_core.toml on a second clean clone of the same commit, which ended SIGNOFF PASS.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -28,8 +28,8 @@ The figures below come from the `signoff run` of CI on a clean clone of commit d
 | lock_inphase (cycles) | at most 150 | 2 | 2 | 2 | 2 |
 | lock_reversed (cycles) | at most 150 | 1 | 2 | 1 | 1 |
 | lock_random (cycles) | at most 150 | 1 | 1 | 1 | 1 |
-| supply_step (%) | at most 2 | — | — | — | — |
-| test_mode (pass) | 1 | — | — | — | — |
+| supply_step (%) | at most 2 | — | 1.20 | — | — |
+| test_mode (pass) | 1 | — | 1 | — | — |
 | startup (ns) | at most 500 | 71.2 | 109.0 | 103.7 | 41.1 |
 | startup_overshoot, own row (V) | at most 1.95 | 1.802 | 1.803 | 1.802 | 1.802 |
 | function_powerup (taps) | 40, tt only | 40 |  |  |  |

@@ -47,7 +47,7 @@ This commit sets the test window in the co-simulation top alone. `.ci/run` ran o
 
 ## 6. Commit dec128b
 
-`.ci/run` ran on a clean clone with an empty HOME (and the machine's PATH, PDK_ROOT, PDK, FLOW_HOME and PYTHON_EXE), on this project's 8-core machine, from 23:07 (UTC, 2026-12-20). For its first 20 minutes two ngspice runs of `make crossed` and one scratch power run shared the machine, and from 23:53 a `signoff run` of signoff/wr_core.toml on a second clean clone of the same commit ran beside it on two cores, so the times below are long. The session ended before the run did: at 00:12 the four supply_step runs had been running for about 38 minutes and had not ended, and the faults check of signoff/wiggle_ring.toml and the run of signoff/wr_core.toml had not started. Its verdict was therefore not seen here. The build, the edge code's 68 tests and the steady, lock, powerup and regulator_loop runs had ended, and every figure they printed is in the README's table. The `signoff run` of signoff/wr_core.toml on the second clone ended SIGNOFF PASS (DRC, LVS, PEX, the core row at four corners and the planted layout fault).
+`.ci/run` ran on a clean clone with an empty HOME (and the machine's PATH, PDK_ROOT, PDK, FLOW_HOME and PYTHON_EXE), on this project's 8-core machine, from 23:07 (UTC, 2026-12-20). For its first 20 minutes two ngspice runs of `make crossed` and one scratch power run shared the machine, and from 23:53 a `signoff run` of signoff/wr_core.toml on a second clean clone of the same commit ran beside it on two cores, so the times below are long. The session ended before the run did: at 00:12 the four supply_step runs had been running for about 38 minutes and had not ended, and the faults check of signoff/wiggle_ring.toml and the run of signoff/wr_core.toml had not started. By 00:20 supply_step at ss_hot had ended (1.202%, test_ok 1, about 44 minutes) and the other three were still running. Its verdict was therefore not seen here. The build, the edge code's 68 tests and the steady, lock, powerup and regulator_loop runs had ended, and every figure they printed is in the README's table. The `signoff run` of signoff/wr_core.toml on the second clone ended SIGNOFF PASS (DRC, LVS, PEX, the core row at four corners and the planted layout fault).
 
 The CPU minutes of each bench, taken from each run's deck and log times, are given in the following table. The supply_step runs had written no log line since their start, so their time is the 38 minutes seen and not more.
 
