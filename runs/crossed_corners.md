@@ -16,11 +16,18 @@ The corners and the figures of bench steady are given in the following table. Ev
 
 Every spacing error is within the specification's 0.25 LSB, and every frequency within 240 to 640 MHz. The landed tap cells had read 0.20 to 0.35 LSB at the skewed process corners (0.35 at sf, -40 C). Power is limited at typical only, and the figures above it are printed for the record.
 
-Bench regulator_loop ran to its end at two corners. Its runs at the other five (ss_res_low, sf_cold, sf_hot, fs_cold and fs_hot) were stopped before they finished, to leave the machine to the CI run of the same design, so those five have no figures.
+Bench regulator_loop ran at all seven corners. The first two runs were made with the steady runs above. The runs at ss_res_low, sf_cold, sf_hot, fs_cold and fs_hot were stopped the first time to leave the machine to a CI run, and were made again on the same design by `signoff sim sweeps/crossed_corners.toml regulator_loop --corner ss_res_low,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -j 2` (schematic of commit 0337e32, whose circuits are those of commit dec128b).
 
 | Corner | phase_margin_deg | gain_margin_db | reg_settle_ns |
 |---|---|---|---|
 | ff_hot_low | 57.7 | 16.7 | 22.6 |
 | ff_res_high | 73.0 | 13.5 | 19.9 |
+| ss_res_low | 58.5 | 16.8 | 18.6 |
+| sf_cold | 69.0 | 13.8 | 13.9 |
+| sf_hot | 64.0 | 15.7 | 25.2 |
+| fs_cold | 69.1 | 14.1 | 14.3 |
+| fs_hot | 63.8 | 16.3 | 26.6 |
+
+Every phase margin is at least 45 degrees and every gain margin at least 10 dB, and the rail settles within 30 ns of the load step at every corner.
 
 Nothing failed in these runs. No case has become a row of the project's configuration, because none found a fault.
