@@ -58,6 +58,6 @@ Each entry is a design failure met while building the IP, with its cause and its
 8. The core script's wiring depends on the device widths it reads. With the ring stage's pull-down at 1.02 um, pull-ups of 2.96 and 2.98 um gave 12 metal3 spacing errors (met3.2) between neighbouring via pads in Magic's DRC, and pull-ups from 3.00 to 3.10 um passed DRC but shorted link driver outputs together, which only LVS found (127 nets in the layout against 142). Pull-ups of 3.20 and 3.50 um passed both, and the ring stage was sized at 1.02/0.68 and 3.20/0.25. The script's pad placement is not yet general over device widths.
 9. The drawn core is not simulated in the IP's benches (pending row core_in_benches), and its schematic lost the estimated wire capacitors that LVS refuses. The benches therefore simulate a core with no wire at all, and the ring runs at about 410 MHz at tt where the drawn core runs at about 250 MHz.
 10. A floorplan with one row of tiles per node index (rows folded 0 4 1 3 2 from the top, one column per ring, rings 0 to 3 from the left) and horizontal resistors in a channel under the row of each far node was drawn in a scratch copy and passed Magic's DRC, KLayout's DRC and LVS. Each resistor's far head sat under its node's stack, so the node side of every link was short, and the main links within a row needed 2.3 to 3.9 fF on their driver outputs. The links into the next stage (closing links, and skip links out of rings 2 and 3) must change rows and, for the closing links, cross three columns, and they carried 5.6 to 9.8 fF. The channel needed seven lanes, so the row pitch was 18.5 um and a stage wire spanned 18.5 or 37 um, and the ring nodes carried 7.7 to 12.8 fF. The core bench ran at 275.9 MHz at tt with a node error of 0.336 LSB. Padding every wire to the longest of its class brought the nodes to 12.0 to 14.1 fF and the driver outputs to 9.0 to 13.1 fF, no better than the committed layout, because the padding stubs ran on metal4 tracks 0.75 um apart and coupled about 0.2 fF per um (3.97 fF between one node and its own skip driver's output). The floorplan was not kept.
-11. In scratch runs of the core bench at tt, the extracted netlist of that floorplan was given grounded capacitors that brought every net of a class to the class's largest load. Equal driver loads alone gave 261.0 MHz and 0.198 LSB, equal node loads alone 263.2 MHz and 0.302 LSB, and both 249.4 MHz and 0.193 LSB. Unequal driver loads set most of the node error, and unequal node loads little of it.
-12. The schematic core with uniform capacitors of the committed layout's size (13.5 fF on each ring node, 9 fF on each main and closing driver output, 7.5 fF on each skip driver output) ran the core bench at 276.2 MHz at tt with a node error of 0.134 LSB, all of it a ring offset. Ring 0 sat 0.133 LSB late and rings 1 to 3 were 0.02 to 0.07 LSB early. With the capacitors on the driver outputs alone ring 0 was 0.171 LSB late (362.4 MHz), and with those on the nodes alone 0.082 LSB late (310.7 MHz). Ring 0 is the only ring whose main input is a non-inverting link, and a loaded driver output rises and falls at different rates, so the closing links' effective phase moves against that of the inverting links. Pass gates 1.5 to 3 times wider in the closing links did not help (0.131 to 0.150 LSB). A weaker pull-up in every link driver did (xp3 at 1.00, 0.70 and 0.50 um gave 0.117, 0.096 and 0.080 LSB). On the committed layout's extraction, xp3 at 0.60 um gave 0.226 LSB at tt and 0.231 LSB at ss_hot, with ring 0 at +0.081 and ring 3 at -0.126 LSB, because that layout's closing and skip driver loads are not those of the other links. The link drivers must be balanced for the drawn core's own loads, together with the layout.
-13. Bench steady on the committed core's extraction (a scratch configuration giving wr_core its layout with parasitics "c", `signoff sim` at tt and ss_hot on commit 0337e32) ran at 244.1 MHz at tt with a spacing error of 0.605 LSB, a true-to-complement offset of +0.391 LSB, a node error of 0.242 LSB and 4.94 mW. At ss_hot the rings ran too slowly for the bench's window (tap 0 had 25 of the 31 rising edges needed), and the core bench gives about 202 MHz there. Before the benches can move to the extraction, the ring must run faster for its wire (at least 240 MHz at ss_hot with margin), the link drivers must be balanced for their loads (entry 12), and the tap cells must track the loaded nodes' duty.
+11. Grounded capacitors that equalized the loads of that floorplan's extraction class by class showed that unequal link driver loads set most of its node error (0.336 LSB with none equalized, 0.198 LSB with equal driver loads, 0.302 LSB with equal node loads; runs/core_wire.md, section 1). Every link of one kind needs the same driver load, whatever the node loads.
+12. Even with every load equal, wire on the link driver outputs puts ring 0, the only ring whose main input is a non-inverting link, 0.13 to 0.17 LSB late (runs/core_wire.md, section 2), because a loaded driver output rises and falls at different rates and the closing links' effective phase moves against that of the inverting links. Wider pass gates in the closing links did not help, and a weaker pull-up in every link driver halved the offset (0.080 LSB at 0.50 um). On the committed layout's extraction the same change moved the error to rings 0 and 3 (0.226 LSB at tt), because that layout's closing and skip driver loads are not those of the other links. The link drivers must be balanced for the drawn core's own loads, together with the layout.
+13. Bench steady on the committed core's extraction ran at 244.1 MHz at tt with a spacing error of 0.605 LSB (true-to-complement offset +0.391 LSB), and too slowly at ss_hot for its window (runs/core_wire.md, section 3). Under the same loads on the schematic a ring stage 1.6 times wider runs at 367 MHz at tt and 298 MHz at ss_hot, against 276 and 222 MHz. Before the benches move to the extraction, the ring stage must be widened for its wire, the link drivers balanced (entry 12) and the tap cells retuned to the loaded nodes' duty.

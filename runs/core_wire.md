@@ -1,0 +1,57 @@
+# Core under wire load
+
+These runs measure what the drawn core's wire does to the rings, as a basis for resizing the core for its own layout. They were made outside CI with `signoff sim signoff/wr_core.toml core` (bench core: the core alone on its own 1.8 V feed, every node loaded by a tap cell's input, no device noise) on scratch copies of commit 0337e32. Node error is the core row's figure (worst rising node edge against its ideal place, common offset removed), and the ring offsets are the mean of each ring's five node offsets, from the same raw files.
+
+## 1. Loads equalized on an extraction
+
+The extraction is that of a scratch floorplan with one row of tiles per node index (Design failures, section 5, entry 10), without padding. Grounded capacitors to vss were added to its netlist to bring every net of a class (ring nodes, main and closing driver outputs, skip driver outputs) to the class's largest total capacitance. The runs are at tt.
+
+| Loads equalized | freq_mhz | node_err_lsb |
+|---|---|---|
+| none | 275.9 | 0.336 |
+| ring nodes | 263.2 | 0.302 |
+| driver outputs | 261.0 | 0.198 |
+| both | 249.4 | 0.193 |
+
+## 2. Uniform loads on the schematic
+
+The schematic core was given the same capacitor on every net of a class, of the size that the committed layout extracts: 13.5 fF on each ring node, 9 fF on each main and closing link driver output and 7.5 fF on each skip link driver output. The runs are at tt unless the table says otherwise.
+
+| Case | freq_mhz | node_err_lsb | Ring offsets 0, 1, 2, 3 (LSB) |
+|---|---|---|---|
+| all loads | 276.2 | 0.134 | +0.133, -0.021, -0.038, -0.073 |
+| driver outputs only | 362.4 | 0.172 | +0.171, -0.069, -0.029, -0.073 |
+| ring nodes only | 310.7 | 0.082 | +0.082, +0.010, -0.040, -0.052 |
+| closing links' pass gate 1.5 times wider | 276.3 | 0.131 | +0.130, -0.020, -0.038, -0.072 |
+| closing links' pass gate 2 times wider | 276.1 | 0.135 | +0.134, -0.021, -0.038, -0.075 |
+| closing links' pass gate 3 times wider | 275.7 | 0.150 | +0.149, -0.025, -0.038, -0.086 |
+| every link driver, pull-up 1.00 um | 277.5 | 0.117 | +0.116, -0.022, -0.032, -0.062 |
+| every link driver, pull-up 1.60 um | 274.1 | 0.152 | +0.152, -0.020, -0.045, -0.086 |
+| every link driver, pull-down 0.55 um | 279.4 | 0.134 | +0.133, -0.024, -0.037, -0.073 |
+| every link driver, pull-up 0.70 um | 278.7 | 0.096 | +0.096, -0.024, -0.024, -0.047 |
+| every link driver, pull-up 0.50 um | 278.5 | 0.080 | +0.080, -0.027, -0.018, -0.036 |
+| every link driver, pull-down 0.84 um | 283.4 | 0.128 | +0.128, -0.028, -0.033, -0.066 |
+| every link driver, 0.84 um and 0.84 um | 284.9 | 0.103 | +0.102, -0.028, -0.025, -0.049 |
+| every link driver, 0.84 um and 0.60 um | 284.8 | 0.087 | +0.086, -0.029, -0.019, -0.039 |
+| every link driver, 0.60 um and 0.50 um | 282.2 | 0.082 | +0.081, -0.028, -0.018, -0.036 |
+
+The committed link driver is 0.42 um (pull-down) and 1.26 um (pull-up), both at l 0.15. Ring 0, the only ring whose main input is a non-inverting link, sits late, and the load on the driver outputs sets most of that offset.
+
+The ring stage was then scaled in width (pull-down and pull-up together, lengths kept) under the same uniform loads.
+
+| Ring stage | freq_mhz at tt | node_err_lsb at tt | freq_mhz at ss_hot | node_err_lsb at ss_hot |
+|---|---|---|---|---|
+| committed, 1.02/0.68 and 3.20/0.25 | 276.2 | 0.134 | 222.1 | 0.199 |
+| 1.3 times, 1.33/0.68 and 4.16/0.25 | 324.9 | 0.115 | 262.6 | 0.174 |
+| 1.6 times, 1.63/0.68 and 5.12/0.25 | 367.1 | 0.093 | 297.5 | 0.141 |
+
+## 3. The committed core's extraction
+
+| Case | Corner | freq_mhz | node_err_lsb | Ring offsets 0, 1, 2, 3 (LSB) |
+|---|---|---|---|---|
+| every link driver, pull-up 0.60 um | tt | 248.4 | 0.226 | +0.081, +0.023, +0.022, -0.126 |
+| every link driver, pull-up 0.60 um | ss_hot | 202.4 | 0.231 | |
+
+On the same extraction with the committed sizes the core row reads 0.239, 0.248, 0.218 and 0.209 LSB at tt, ss_hot, ss_cold and ff_cold (README, section 1). The uniform loads of section 2 run the core about 10% faster than the extraction (276.2 against about 250 MHz at tt), because the extraction's coupling between nets that switch in opposite directions counts more than a grounded capacitor.
+
+Bench steady on the same extraction (a scratch configuration that gives wr_core its layout with parasitics "c") ran at 244.1 MHz at tt, with a spacing error of 0.605 LSB, a true-to-complement offset of +0.391 LSB, a node error of 0.242 LSB and 4.94 mW. At ss_hot the rings ran too slowly for its window (tap 0 had 25 of the 31 rising edges the bench needs).
