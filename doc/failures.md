@@ -57,7 +57,7 @@ Each entry is a design failure met while building the IP, with its cause and its
 7. A gap of 0.45 um between device columns made the generated pfets' nwells overlap by 0.08 um, which Magic refused ("Can't overlap those layers"). The gap stays at 0.6 um.
 8. The core script's wiring depends on the device widths it reads. With the ring stage's pull-down at 1.02 um, pull-ups of 2.96 and 2.98 um gave 12 metal3 spacing errors (met3.2) between neighbouring via pads in Magic's DRC, and pull-ups from 3.00 to 3.10 um passed DRC but shorted link driver outputs together, which only LVS found (127 nets in the layout against 142). Pull-ups of 3.20 and 3.50 um passed both, and the ring stage was sized at 1.02/0.68 and 3.20/0.25. The script's pad placement is not yet general over device widths.
 9. The drawn core is not simulated in the IP's benches (pending row core_in_benches), and its schematic lost the estimated wire capacitors that LVS refuses. The benches therefore simulate a core with no wire at all, and the ring runs at about 410 MHz at tt where the drawn core runs at about 250 MHz.
-10. A floorplan with one row of tiles per node index (rows folded 0 4 1 3 2 from the top, one column per ring, rings 0 to 3 from the left) and horizontal resistors in a channel under the row of each far node was drawn in a scratch copy and passed Magic's DRC, KLayout's DRC and LVS. Each resistor's far head sat under its node's stack, so the node side of every link was short, and the main links within a row needed 2.3 to 3.9 fF on their driver outputs. The links into the next stage (closing links, and skip links out of rings 2 and 3) must change rows and, for the closing links, cross three columns, and they carried 5.6 to 9.8 fF. The channel needed seven lanes, so the row pitch was 18.5 um and a stage wire spanned 18.5 or 37 um, and the ring nodes carried 7.7 to 12.8 fF. The core bench ran at 275.9 MHz at tt with a node error of 0.336 LSB. Padding every wire to the longest of its class brought the nodes to 12.0 to 14.1 fF and the driver outputs to 9.0 to 13.1 fF, no better than the committed layout, because the padding stubs ran on metal4 tracks 0.75 um apart and coupled about 0.2 fF per um (3.97 fF between one node and its own skip driver's output). The floorplan was not kept.
+10. A floorplan with one row of tiles per node index (rows folded 0 4 1 3 2 from the top, one column per ring, rings 0 to 3 from the left) and horizontal resistors in a channel under the row of each far node was drawn in a scratch copy and passed Magic's DRC, KLayout's DRC and LVS. Each resistor's far head sat under its node's stack, so the node side of every link was short, and the main links within a row needed 2.3 to 3.9 fF on their driver outputs. The links into the next stage (closing links, and skip links out of rings 2 and 3) must change rows and, for the closing links, cross three columns, and they carried 2.8 to 9.8 fF. The channel needed seven lanes, so the row pitch was 18.5 um and a stage wire spanned 18.5 or 37 um, and the ring nodes carried 7.7 to 12.8 fF. The core bench ran at 275.9 MHz at tt with a node error of 0.336 LSB. Padding every wire to the longest of its class brought the nodes to 12.0 to 14.1 fF and the driver outputs to 9.0 to 13.1 fF, no better than the committed layout, because the padding stubs ran on metal4 tracks 0.75 um apart and coupled about 0.2 fF per um (3.97 fF between one node and its own skip driver's output). The floorplan was not kept.
 11. Grounded capacitors that equalized the loads of that floorplan's extraction class by class showed that unequal link driver loads set most of its node error (0.336 LSB with none equalized, 0.198 LSB with equal driver loads, 0.302 LSB with equal node loads; runs/core_wire.md, section 1). Every link of one kind needs the same driver load, whatever the node loads.
 12. Even with every load equal, wire on the link driver outputs puts ring 0, the only ring whose main input is a non-inverting link, 0.13 to 0.17 LSB late (runs/core_wire.md, section 2), because a loaded driver output rises and falls at different rates and the closing links' effective phase moves against that of the inverting links. Wider pass gates in the closing links did not help, and a weaker pull-up in every link driver halved the offset (0.080 LSB at 0.50 um). On the committed layout's extraction the same change moved the error to rings 0 and 3 (0.226 LSB at tt), because that layout's closing and skip driver loads are not those of the other links. The link drivers must be balanced for the drawn core's own loads, together with the layout.
 13. Bench steady on the committed core's extraction ran at 244.1 MHz at tt with a spacing error of 0.605 LSB (true-to-complement offset +0.391 LSB), and too slowly at ss_hot for its window (runs/core_wire.md, section 3). Under the same loads on the schematic a ring stage 1.6 times wider runs at 367 MHz at tt and 298 MHz at ss_hot, against 276 and 222 MHz. Before the benches move to the extraction, the ring stage must be widened for its wire, the link drivers balanced (entry 12) and the tap cells retuned to the loaded nodes' duty.
