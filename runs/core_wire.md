@@ -45,6 +45,15 @@ The ring stage was then scaled in width (pull-down and pull-up together, lengths
 | 1.3 times, 1.33/0.68 and 4.16/0.25 | 324.9 | 0.115 | 262.6 | 0.174 |
 | 1.6 times, 1.63/0.68 and 5.12/0.25 | 367.1 | 0.093 | 297.5 | 0.141 |
 
+With the ring stage 1.6 times wider and every link driver's pull-up at 0.60 um, under the same uniform loads, the core reads as follows. The schematic's sizes are otherwise those of commit 0337e32.
+
+| Corner | freq_mhz | node_err_lsb | Ring offsets 0, 1, 2, 3 (LSB) |
+|---|---|---|---|
+| tt | 370.2 | 0.071 | +0.070, -0.053, -0.006, -0.011 |
+| ss_hot | 302.0 | 0.107 | +0.107, -0.088, -0.003, -0.016 |
+| ss_cold | 351.9 | 0.051 | +0.042, -0.050, -0.000, +0.008 |
+| ff_cold | 446.9 | 0.039 | +0.039, -0.030, -0.004, -0.004 |
+
 ## 3. The committed core's extraction
 
 | Case | Corner | freq_mhz | node_err_lsb | Ring offsets 0, 1, 2, 3 (LSB) |
