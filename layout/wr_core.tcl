@@ -434,6 +434,24 @@ dict for {name instance} $instances {
         pin $pin pin_y $pin_y far_y $node_y_abs head_y $head_y length [link_length $name] \
         low $low high $high \
         marker [list [expr {min($node_y_abs, $head_y) - $head_inset - 0.2}] [expr {max($node_y_abs, $head_y) + $head_inset + 0.2}]]]
+    dict set spill $name 0
+}
+
+# A lane also holds any metal4 that pads its link past the driver row (the
+# spill, see Padding), so the spill widens the link's span in the lane.
+proc span_of {link} {
+    set low  [dict get $link low]
+    set high [dict get $link high]
+    set extra [dict get $::spill [dict get $link name]]
+    if {$extra > 0} {
+        set pin_y [dict get $link pin_y]
+        if {$pin_y >= [dict get $link head_y]} {
+            set high [expr {max($high, $pin_y + $extra + 0.8)}]
+        } else {
+            set low [expr {min($low, $pin_y - $extra - 0.8)}]
+        }
+    }
+    return [list $low $high]
 }
 
 # Lanes of each side, first fit from the lowest link up. The rpm markers of
@@ -441,8 +459,9 @@ dict for {name instance} $instances {
 # by a marker width at least, and otherwise keep the marker spacing.
 proc fits {link lanes lane} {
     lassign [dict get $link marker] bottom top
+    lassign [span_of $link] low high
     foreach used [lindex $lanes $lane] {
-        if {[dict get $link low] < [lindex $used 1] && [lindex $used 0] < [dict get $link high]} { return 0 }
+        if {$low < [lindex $used 1] && [lindex $used 0] < $high} { return 0 }
     }
     foreach neighbour [list [expr {$lane - 1}] [expr {$lane + 1}]] {
         if {$neighbour < 0} continue
@@ -453,23 +472,31 @@ proc fits {link lanes lane} {
     }
     return 1
 }
-foreach side {inner0 inner1 outer0 outer1} {
-    set lanes {}
-    foreach link [lsort -command {apply {{a b} {expr {[dict get $a low] < [dict get $b low] ? -1 : 1}}}} $links] {
-        if {[dict get $link side] != $side} continue
-        set lane 0
-        while {![fits $link $lanes $lane]} { incr lane }
-        while {[llength $lanes] <= $lane} { lappend lanes {} }
-        lset lanes $lane [concat [lindex $lanes $lane] [list [concat [dict get $link low] [dict get $link high] [dict get $link marker]]]]
-        dict set lane_of [dict get $link name] $lane
-    }
-    dict set lane_count $side [llength $lanes]
-}
+
 # Neighbouring lanes are as far apart as the resistors' rpm marker is wide,
 # so that the markers abut without slivers. Outer lanes are twice as far
 # apart, because their long routes to the driver run side by side.
+proc assign_lanes {} {
+    global links lane_of lane_count lane_left step_x
+    set order [lsort -command {apply {{a b} {expr {[lindex $a 0] < [lindex $b 0] ? -1 : 1}}}} \
+        [lmap link $links { list [lindex [span_of $link] 0] $link }]]
+    set lane_of [dict create]
+    foreach side {inner0 inner1 outer0 outer1} {
+        set lanes {}
+        foreach item $order {
+            set link [lindex $item 1]
+            if {[dict get $link side] != $side} continue
+            set lane 0
+            while {![fits $link $lanes $lane]} { incr lane }
+            while {[llength $lanes] <= $lane} { lappend lanes {} }
+            lset lanes $lane [concat [lindex $lanes $lane] [list [concat [span_of $link] [dict get $link marker]]]]
+            dict set lane_of [dict get $link name] $lane
+        }
+        dict set lane_count $side [llength $lanes]
+    }
+    set step_x [expr {$lane_left + ([dict get $lane_count inner0] + [dict get $lane_count inner1]) * $::lane_pitch + 1.15 - $::vss_x}]
+}
 set lane_left [expr {$vring_x + 1.15}]
-set step_x [expr {$lane_left + ([dict get $lane_count inner0] + [dict get $lane_count inner1]) * $lane_pitch + 1.15 - $vss_x}]
 proc lane_x {side lane} {
     switch -- $side {
         inner0 { return [expr {$::lane_left + $lane * $::lane_pitch}] }
@@ -479,63 +506,78 @@ proc lane_x {side lane} {
     }
 }
 
-load wr_core
-foreach ring {0 1 2 3} {
-    lassign [dict get $corner $ring] column row
-    set x0 [expr {$column * $step_x}]
-    set y0 [expr {$row * $step_y}]
-    dict set ring_origin $ring [list $x0 $y0]
-    foreach stage {0 1 2 3 4} {
-        set y [tile_y $ring $stage]
-        foreach cell [list [lindex $tile_cells $ring] dummy dummy] x [list $x0 [expr {$x0 - $dummy_width}] [expr {$x0 + $tile_width}]] {
-            getcell $cell child 0 0 parent [um $x] [um $y]
-            select clear
-        }
-        dict set pins n${ring}_$stage [dict get $tile_pins [lindex $tile_cells $ring]]
-        dict set origins n${ring}_$stage [list $x0 $y]
-
-        # rails out to the column's supply straps
-        hline metal2 [expr {$x0 + $vss_x - 0.25}] $x0 [expr {$y + $vss_y}] 0.40
-        hline metal2 $x0 [expr {$x0 + $vring_x + 0.25}] [expr {$y + $vring_y}] 0.40
-        via1_at [expr {$x0 + $vss_x}] [expr {$y + $vss_y}]
-        via1_at [expr {$x0 + $vring_x}] [expr {$y + $vring_y}]
-    }
-}
-
 # pin of a node's tile in top coordinates
 proc pin_of {node kind} {
-    lassign [dict get $::origins $node] x0 y0
-    lassign [dict get $::pins $node $kind] x y layer
+    lassign [node_of $node] ring stage
+    set x0 [expr {[lindex [dict get $::corner $ring] 0] * $::step_x}]
+    set y0 [tile_y $ring $stage]
+    lassign [dict get $::tile_pins tile$ring $kind] x y layer
     return [list [expr {$x0 + $x}] [expr {$y0 + $y}] $layer]
 }
 
 # ------------------------------------------------------------------------------
-# Links: far head into the node's metal3 row, driver row to the lane and
-# metal4 along the lane to the driver head
+# Padding. Every driver row is lengthened so that every link of its class
+# (main and closing, skip, skip into the next stage) has the same metal, and
+# every node's row so that every node has the same. A main row is padded
+# outward from the column, a skip row on into the channel up to the far
+# column. What a skip row can't take there is spilled as metal4 along its
+# lane past the driver head; the lanes are then laid out again with the
+# spill reserved, until every spill fits.
 # ------------------------------------------------------------------------------
-# Every driver row is lengthened so that every link of its class (main and
-# closing, skip, skip into the next stage) has the same metal, and every
-# node's row so that every node has the same. The padding runs outward from
-# the column, or for a skip link on into the channel.
-set geometry {}
-set reach {main 0 skip 0 shifted 0}
-foreach link $links {
-    dict with link {
-        set kind [expr {[string index $name 1] eq "m" ? "main" : "skip"}]
-        set x [lane_x $side [dict get $lane_of $name]]
-        lassign [pin_of n${ring}_$stage $kind] px py layer
-        lassign [pin_of $target node] nx ny
-        set drive [expr {abs($px - $x) + abs($pin_y - $head_y)}]
-        set column [lindex [dict get $corner $ring] 0]
-        # skip links into the next stage form a class of their own
-        set class [expr {$kind eq "skip" && $ring >= 2 ? "shifted" : $kind}]
-        dict set reach $class [expr {max([dict get $reach $class], $drive)}]
-        dict lappend node_rows $target [list $x $nx]
-        lappend geometry [list $link $kind $class $x $px $layer $nx $drive $column]
-    }
+proc skip_limit {column} {
+    return [expr {$column == 0 ? $::step_x - 0.3 : $::tile_width + 0.3}]
 }
 
+proc plan_links {} {
+    global links corner lane_of geometry reach
+    set geometry {}
+    set reach {main 0 skip 0 shifted 0}
+    foreach link $links {
+        dict with link {
+            set kind [expr {[string index $name 1] eq "m" ? "main" : "skip"}]
+            set x [lane_x $side [dict get $lane_of $name]]
+            lassign [pin_of n${ring}_$stage $kind] px py layer
+            lassign [pin_of $target node] nx ny
+            set drive [expr {abs($px - $x) + abs($pin_y - $head_y)}]
+            set column [lindex [dict get $corner $ring] 0]
+            # skip links into the next stage form a class of their own
+            set class [expr {$kind eq "skip" && $ring >= 2 ? "shifted" : $kind}]
+            dict set reach $class [expr {max([dict get $reach $class], $drive)}]
+            lappend geometry [list $link $kind $class $x $px $layer $nx $drive $column]
+        }
+    }
+
+    set needed [dict create]
+    foreach item $geometry {
+        lassign $item link kind class x px layer nx drive column
+        if {$kind ne "skip"} continue
+        set extra [expr {[dict get $reach $class] - $drive}]
+        set outward [expr {$column == 0 ? -1 : 1}]
+        set room [expr {max(0.0, -$outward * ([skip_limit $column] - $x))}]
+        dict set needed [dict get $link name] [expr {max(0.0, $extra - $room)}]
+    }
+    return $needed
+}
+
+set settled 0
+for {set pass 0} {$pass < 10 && !$settled} {incr pass} {
+    assign_lanes
+    set settled 1
+    dict for {name length} [plan_links] {
+        if {$length > [dict get $spill $name] + 1e-6} {
+            # round up, so that a slightly longer spill next pass still fits
+            dict set spill $name [expr {ceil($length + 0.5)}]
+            set settled 0
+        }
+    }
+}
+if {!$settled} { puts "warning: lane spill did not settle" }
+
 # node rows: the metal on each side of the stack, and the longest total
+foreach item $geometry {
+    lassign $item link kind class x px layer nx
+    dict lappend node_rows [dict get $link target] [list $x $nx]
+}
 dict for {node rows} $node_rows {
     lassign [pin_of $node node] nx
     set left 0
@@ -551,6 +593,41 @@ dict for {node metal} $node_metal {
     set node_reach [expr {max($node_reach, [lindex $metal 0] + [lindex $metal 1])}]
 }
 
+# ------------------------------------------------------------------------------
+# Tiles, placed by translation
+# ------------------------------------------------------------------------------
+load wr_core
+foreach ring {0 1 2 3} {
+    lassign [dict get $corner $ring] column row
+    set x0 [expr {$column * $step_x}]
+    set y0 [expr {$row * $step_y}]
+    dict set ring_origin $ring [list $x0 $y0]
+    foreach stage {0 1 2 3 4} {
+        set y [tile_y $ring $stage]
+        foreach cell [list [lindex $tile_cells $ring] dummy dummy] x [list $x0 [expr {$x0 - $dummy_width}] [expr {$x0 + $tile_width}]] {
+            getcell $cell child 0 0 parent [um $x] [um $y]
+            select clear
+        }
+
+        # rails out to the column's supply straps
+        hline metal2 [expr {$x0 + $vss_x - 0.25}] $x0 [expr {$y + $vss_y}] 0.40
+        hline metal2 $x0 [expr {$x0 + $vring_x + 0.25}] [expr {$y + $vring_y}] 0.40
+        via1_at [expr {$x0 + $vss_x}] [expr {$y + $vss_y}]
+        via1_at [expr {$x0 + $vring_x}] [expr {$y + $vring_y}]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Links: far head into the node's metal3 row, driver row to the lane and
+# metal4 along the lane to the driver head
+# ------------------------------------------------------------------------------
+# rows across the lanes, kept to place the driver heads' vias clear of them
+set rows {}
+proc row {net layer x0 x1 y} {
+    hline $layer $x0 $x1 $y $::track_width
+    lappend ::rows [list $net $layer [expr {min($x0, $x1)}] [expr {max($x0, $x1)}] $y]
+}
+
 set resistor_count 0
 foreach item $geometry {
     lassign $item link kind class x px layer nx drive column
@@ -560,28 +637,29 @@ foreach item $geometry {
         incr resistor_count
 
         stack $x $far_y metal3
-        hline metal3 $x $nx $far_y $track_width
+        row $target metal3 $x $nx $far_y
 
-        stack $x $head_y metal4
-        vline metal4 $x $head_y $pin_y $track_width
         via3_at $x $pin_y
         if {$layer eq "metal2"} { via2_at $x $pin_y }
-
         set extra [expr {[dict get $reach $class] - $drive}]
         set outward [expr {$column == 0 ? -1 : 1}]
+        set tail 0
         if {$kind eq "main"} {
             set ends [expr {$outward < 0 ? min($px, $x) - $extra : max($px, $x) + $extra}]
-            hline $layer $px $x $pin_y $track_width
-            hline $layer [expr {$outward < 0 ? min($px, $x) : max($px, $x)}] $ends $pin_y $track_width
+            row $name $layer $px $x $pin_y
+            row $name $layer [expr {$outward < 0 ? min($px, $x) : max($px, $x)}] $ends $pin_y
         } else {
-            set limit [expr {$column == 0 ? $step_x - 0.3 : $tile_width + 0.3}]
+            set limit [skip_limit $column]
             set end [expr {$x - $outward * $extra}]
             if {($end - $limit) * $outward < 0} {
-                puts [format "warning: %s padded %.1f um short" $name [expr {abs($end - $limit)}]]
+                set tail [expr {abs($end - $limit)}]
                 set end $limit
+                puts [format "note: %s padded %.2f um in metal4 along its lane" $name $tail]
+                if {$tail > [dict get $spill $name]} { puts "warning: spill of $name longer than its lane keeps" }
             }
-            hline $layer $px $end $pin_y $track_width
+            row $name $layer $px $end $pin_y
         }
+        dict set tails $name $tail
     }
 }
 
@@ -592,7 +670,57 @@ dict for {node metal} $node_metal {
     set outward [expr {[lindex [dict get $corner $ring] 0] == 0 ? -1 : 1}]
     set have [lindex $metal [expr {$outward < 0 ? 0 : 1}]]
     set extra [expr {$node_reach - [lindex $metal 0] - [lindex $metal 1]}]
-    hline metal3 $nx [expr {$nx + $outward * ($have + $extra)}] $ny $track_width
+    row $node metal3 $nx [expr {$nx + $outward * ($have + $extra)}] $ny
+}
+
+# ------------------------------------------------------------------------------
+# Driver heads. A head's via stack goes where its metal2 and metal3 pads keep
+# their spacing from every other net's row across the lane. Where the head
+# itself is too close to a row, the stack moves along the lane, first toward
+# the driver row, and metal1 joins it to the head.
+# ------------------------------------------------------------------------------
+proc clear_of_rows {net x y} {
+    foreach row $::rows {
+        lassign $row other layer x0 x1 row_y
+        if {$other eq $net} continue
+        # pad half width, track half width and spacing
+        set keep [expr {$layer eq "metal3" ? 0.25 + 0.15 + 0.30 : 0.19 + 0.15 + 0.14}]
+        if {$x > $x0 - $keep && $x < $x1 + $keep && abs($y - $row_y) < $keep - 1e-6} { return 0 }
+    }
+    return 1
+}
+
+proc head_stack_y {net x head_y pin_y} {
+    set toward [expr {$pin_y >= $head_y ? 1 : -1}]
+    set room [expr {min(abs($pin_y - $head_y), 4.0)}]
+    for {set step 0} {$step * 0.05 <= $room} {incr step} {
+        set y [expr {$head_y + $toward * $step * 0.05}]
+        if {[clear_of_rows $net $x $y]} { return $y }
+    }
+    # away from the driver row the lane is kept free for 1.88 um past the head
+    for {set step 1} {$step * 0.05 <= 1.2} {incr step} {
+        set y [expr {$head_y - $toward * $step * 0.05}]
+        if {[clear_of_rows $net $x $y]} { return $y }
+    }
+    puts "warning: no clear place for the driver head of $net"
+    return $head_y
+}
+
+foreach item $geometry {
+    lassign $item link kind class x
+    dict with link {
+        set y [head_stack_y $name $x $head_y $pin_y]
+        if {$y != $head_y} {
+            vline metal1 $x $head_y $y 0.26
+            set way [expr {($y - $head_y) * ($pin_y - $head_y) > 0 ? "toward" : "away from"}]
+            puts [format "note: driver head of %s moved %.2f um %s its row" $name [expr {abs($y - $head_y)}] $way]
+        }
+        stack $x $y metal4
+
+        # the lane's metal4, with any spill past the driver row
+        set toward [expr {$pin_y >= $head_y ? 1 : -1}]
+        vline metal4 $x $y [expr {$pin_y + $toward * [dict get $tails $name]}] $track_width
+    }
 }
 
 # ------------------------------------------------------------------------------
