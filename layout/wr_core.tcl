@@ -521,8 +521,8 @@ proc pin_of {node kind} {
 # every node's row so that every node has the same. A main row is padded
 # outward from the column, a skip row on into the channel up to the far
 # column. What a skip row can't take there is spilled as metal4 along its
-# lane past the driver head; the lanes are then laid out again with the
-# spill reserved, until every spill fits.
+# lane past the driver row, and the lanes are laid out again with the spill
+# reserved until every spill fits.
 # ------------------------------------------------------------------------------
 proc skip_limit {column} {
     return [expr {$column == 0 ? $::step_x - 0.3 : $::tile_width + 0.3}]
@@ -563,10 +563,10 @@ set settled 0
 for {set pass 0} {$pass < 10 && !$settled} {incr pass} {
     assign_lanes
     set settled 1
-    dict for {name length} [plan_links] {
-        if {$length > [dict get $spill $name] + 1e-6} {
+    dict for {name wanted} [plan_links] {
+        if {$wanted > [dict get $spill $name] + 1e-6} {
             # round up, so that a slightly longer spill next pass still fits
-            dict set spill $name [expr {ceil($length + 0.5)}]
+            dict set spill $name [expr {ceil($wanted + 0.5)}]
             set settled 0
         }
     }
