@@ -55,7 +55,7 @@ Each entry is a design failure met while building the IP, with its cause and its
 5. In the row-per-ring redraw, LVS found two shorts that Magic's DRC does not report, because touching shapes of one layer merge. The via pad on a link inverter's drain, 0.22 um from its gate, overlapped the next gate's contact pad and joined a link's nets a and b. Stage-wire tracks under a row touched the via stacks on skip resistor heads and joined two driver outputs to a ring node. The chain stubs were split over two levels in the gap between the device rows, and the tracks were kept clear of the head vias.
 6. The first tiles joined their nfet and resistor guard rings inside each tile only, so LVS reported devices whose source reached vss only through the substrate. An li1 bridge now joins each tile's last ring to the next tile's first.
 7. A gap of 0.45 um between device columns made the generated pfets' nwells overlap by 0.08 um, which Magic refused ("Can't overlap those layers"). The gap stays at 0.6 um.
-8. The core script's wiring depends on the device widths it reads. With the ring stage's pull-down at 1.02 um, pull-ups of 2.96 and 2.98 um gave 12 metal3 spacing errors (met3.2) between neighbouring via pads in Magic's DRC, and pull-ups from 3.00 to 3.10 um passed DRC but shorted link driver outputs together, which only LVS found (127 nets in the layout against 142). Pull-ups of 3.20 and 3.50 um passed both, and the ring stage was sized at 1.02/0.68 and 3.20/0.25. The script's pad placement is not yet general over device widths.
+8. The core script's wiring depends on the device widths it reads. With the ring stage's pull-down at 1.02 um, pull-ups of 2.96 and 2.98 um gave 12 metal3 spacing errors (met3.2) between neighbouring via pads in Magic's DRC, and pull-ups from 3.00 to 3.10 um passed DRC but shorted link driver outputs together, which only LVS found (127 nets in the layout against 142). Pull-ups of 3.20 and 3.50 um passed both, and the ring stage was sized at 1.02/0.68 and 3.20/0.25. The near head of each resistor lies a resistor's length from its far node, while the rows it crosses sit on a tile pitch that follows the pull-up's width, so at some widths a head's via pads fell on or within metal3 spacing of another net's node row or driver row. Skip rows whose padding did not fit in the channel were also cut short, which left their loads unequal. The script now draws every row first and places each near head's via stack only where its pads keep spacing from every other net's row, moving it up to 4 um along the lane toward its own row and joining it to the head in metal1, and padding that does not fit in the channel continues as metal4 along the link's own lane. Ring stages from 1.02 to 1.60 um (pull-down) by 2.90 to 4.80 um (pull-up), and link drivers of 0.60 to 1.60 um (pull-up) and 0.42 to 0.84 um (pull-down), now pass both DRC decks and LVS, and the committed sizes draw the same layout as before.
 9. The drawn core is not simulated in the IP's benches (pending row core_in_benches), and its schematic lost the estimated wire capacitors that LVS refuses. The benches therefore simulate a core with no wire at all, and the ring runs at about 410 MHz at tt where the drawn core runs at about 250 MHz.
 10. A floorplan with one row of tiles per node index (rows folded 0 4 1 3 2 from the top, one column per ring, rings 0 to 3 from the left) and horizontal resistors in a channel under the row of each far node was drawn in a scratch copy and passed Magic's DRC, KLayout's DRC and LVS. Each resistor's far head sat under its node's stack, so the node side of every link was short, and the main links within a row needed 2.3 to 3.9 fF on their driver outputs. The links into the next stage (closing links, and skip links out of rings 2 and 3) must change rows and, for the closing links, cross three columns, and they carried 2.8 to 9.8 fF. The channel needed seven lanes, so the row pitch was 18.5 um and a stage wire spanned 18.5 or 37 um, and the ring nodes carried 7.7 to 12.8 fF. The core bench ran at 275.9 MHz at tt with a node error of 0.336 LSB. Padding every wire to the longest of its class brought the nodes to 12.0 to 14.1 fF and the driver outputs to 9.0 to 13.1 fF, no better than the committed layout, because the padding stubs ran on metal4 tracks 0.75 um apart and coupled about 0.2 fF per um (3.97 fF between one node and its own skip driver's output). The floorplan was not kept.
 11. Grounded capacitors that equalized the loads of that floorplan's extraction class by class showed that unequal link driver loads set most of its node error (0.336 LSB with none equalized, 0.198 LSB with equal driver loads, 0.302 LSB with equal node loads; runs/core_wire.md, section 1). Every link of one kind needs the same driver load, whatever the node loads.
