@@ -18,23 +18,26 @@ xnr  rep  node vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.82 ad=0.122 as=0.1
 xpr  rep  node vring vring sky130_fd_pr__pfet_01v8 w=1.00 l=0.25 ad=0.290 as=0.290 pd=2.58 ps=2.58
 
 * One restoring inverter serves both paths, so its area is paid once and
-* it is the replica's only load. The N width balances true and complement
-* delay at tt.
-xnm  r    rep  vss   vss   sky130_fd_pr__nfet_01v8 w=0.62 l=0.15 ad=0.180 as=0.180 pd=1.82 ps=1.82
-xpm  r    rep  vring vring sky130_fd_pr__pfet_01v8 w=2.20 l=0.15 ad=0.638 as=0.638 pd=5.02 ps=5.02
+* it is the replica's only load. A larger gate here slows the replica's
+* edge, and the replica's offset then costs more time than the larger
+* inverter saves, so it stays small. The pull-down's length balances true
+* and complement delay at tt.
+xnm  r    rep  vss   vss   sky130_fd_pr__nfet_01v8 w=0.74 l=0.27 ad=0.215 as=0.215 pd=2.06 ps=2.06
+xpm  r    rep  vring vring sky130_fd_pr__pfet_01v8 w=1.40 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
 
-* True path inverter, only its fall is timed. Its long pull-down and the
-* wide pass gate below set the true-to-complement balance at tt.
-xnt  t    r    vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.36 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpt  t    r    vring vring sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* True path inverter, only its fall is timed, so the area goes to the
+* pull-down and the pull-up stays at minimum width.
+xnt  t    r    vss   vss   sky130_fd_pr__nfet_01v8 w=0.84 l=0.36 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpt  t    r    vring vring sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * complement path, always-on pass gate
 xnc  r    vring c     vss   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xpc  r    vss  c     vring sky130_fd_pr__pfet_01v8 w=1.20 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xpc  r    vss  c     vring sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 
 * tap buffers, one input buffer and 10 fF of wire each
-xnbt true t    vss   vss   sky130_fd_pr__nfet_01v8 w=0.50 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* only the rising tap edge is timed, so the pull-down is at minimum width
+xnbt true t    vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpbt true t    vring vring sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-xnbc comp c    vss   vss   sky130_fd_pr__nfet_01v8 w=0.50 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnbc comp c    vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpbc comp c    vring vring sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 .ends
 
