@@ -61,3 +61,89 @@ The 20 fixed-seed samples of bench steady at tt (seed = sample number) come from
 | 20 | 0.425 | 0.183 | +0.077 | 417.6 | 5.621 |
 
 Samples 19 and 20 exceed the specification's 0.4 LSB (0.454 and 0.425 LSB), and the others lie from 0.249 to 0.395 LSB. The landed design had 8 of 20 over 0.4 LSB (worst 0.51). The ring-node sizing took the node-level part down (section 1), but the tap replica that tracks the resized ring's duty has a 0.42/0.82 pull-down, a smaller area than the stacked 0.84/0.34 pair it replaced, and the tap-path part rose again. The row stays open as its second recorded attempt.
+
+## 4. Tap-path sizing runs
+
+The tap cell was sized for matching on a bench of its own, outside CI. Sixty tap cells, each with its own mismatch, were driven by one recorded ring-node waveform, and every tap was loaded by a sky130_fd_sc_hd__buf_1 and 10 fF. The waveform is node n0_0 of the scratch bench of section 1 at tt with the cell of commit dec128b, once with the committed schematic core (419.6 MHz) and once with the same core carrying 6 fF on each ring node and 4 fF on each link driver's output, the wire that the drawn core is planned to carry (337.7 MHz). The path delay is the time from the node's edge at 0.9 V (rising for a true tap, falling for a complement tap) to the tap's rising edge at 0.9 V, averaged over four cycles, and its sigma is taken over the 60 cells (seed 1, the same device draws in every case). A stage's share was found with mismatch left on in that stage's devices alone. The block current is the rail current of the 60 cells over whole cycles, scaled to 20 cells.
+
+The cases on the committed core's waveform are listed in the following table (W/L in um, pull-down first). The replica (0.42/0.82, 1.00/0.25) is the same in every case, because its input capacitance loads the ring node.
+
+| Case | Restoring inverter | True inverter | Pass gate widths | Tap buffer | True sigma (ps) | Complement sigma (ps) | True less complement (ps) | Block current (mA) |
+|---|---|---|---|---|---|---|---|---|
+| dec128b | 0.62/0.15, 2.20/0.15 | 0.42/0.36, 0.84/0.15 | 0.84, 1.20 | 0.50/0.15, 1.00/0.15 | 3.75 | 6.12 | -1.4 | 0.674 |
+| R5 | 0.84/0.30, 1.40/0.15 | 0.84/0.36, 0.84/0.15 | 0.84, 1.20 | 0.50/0.15, 1.00/0.15 | 3.72 | 4.40 | +10.7 | 0.699 |
+| P2 | 0.84/0.30, 1.60/0.15 | 0.84/0.36, 0.42/0.15 | 0.84, 1.00 | 0.42/0.15, 1.00/0.15 | 3.65 | 4.42 | 0.0 | 0.682 |
+| Q1 | 0.62/0.15, 1.40/0.15 | 0.84/0.36, 0.42/0.15 | 0.84, 1.00 | 0.42/0.15, 1.00/0.15 | 3.24 | 5.69 | +1.2 | 0.653 |
+| Q3 | 0.62/0.20, 1.20/0.15 | 0.84/0.36, 0.42/0.15 | 0.84, 1.00 | 0.42/0.15, 1.00/0.15 | 3.35 | 4.95 | +6.4 | 0.651 |
+| S1 | 0.84/0.20, 1.20/0.15 | 0.84/0.36, 0.42/0.15 | 0.84, 1.00 | 0.42/0.15, 1.00/0.15 | 3.49 | 4.30 | +26.0 | 0.661 |
+| S3 | 0.62/0.20, 1.20/0.15 | 0.84/0.36, 0.42/0.15 | 0.84, 1.00 | 0.42/0.15, 1.20/0.18 | 3.49 | 5.12 | +7.8 | 0.669 |
+| V1, built | 0.74/0.27, 1.40/0.15 | 0.84/0.36, 0.42/0.15 | 0.84, 1.00 | 0.42/0.15, 1.00/0.15 | 3.51 | 4.48 | +0.6 | 0.668 |
+
+On the wired core's waveform the cell of commit dec128b gave 3.91 and 6.44 ps and the built cell 3.68 and 4.82 ps (true and complement), with block currents of 0.541 and 0.537 mA.
+
+The stage shares are given in the following table. The shares of commit dec128b other than the replica's were taken on the wired core's waveform only.
+
+| Stage | dec128b, true (ps) | dec128b, complement (ps) | Built, true (ps) | Built, complement (ps) |
+|---|---|---|---|---|
+| Replica | 2.26 | 3.05 | 2.36 | 2.93 |
+| Restoring inverter | (0.99 wired) | (3.40 wired) | 1.37 | 1.57 |
+| True inverter or pass gate | (1.57 wired) | (0.41 wired) | 0.78 | 0.44 |
+| Tap buffer | (1.47 wired) | (1.61 wired) | 1.44 | 1.63 |
+| Whole cell | 3.75 | 6.12 | 3.51 | 4.48 |
+
+The replica's share alone lies near or above the 2.5 ps target of a tap path. Its input offset acts on the slow node edge (7.6 mV/ps rising and 5.3 mV/ps falling at the crossing), and its area cannot grow without loading the ring node. The restoring inverter is the replica's only load, so a larger restoring gate slows the replica's output and raises the replica's share. In P2, the shares of the other stages subtracted in quadrature from the whole cell leave about 3.0 ps for the replica on the true path and 3.9 ps on the complement path, so its larger restoring inverter took back most of what its own area gained. Gate area also costs tap current. R5 adds 0.19 um2 of gate to every cell and draws 0.025 mA more than the cell of commit dec128b. The built cell therefore spends little area in the restoring inverter, moves the true inverter's area from its untimed pull-up to its timed pull-down, and pays for it with minimum-width pull-downs in the tap buffers, whose falling edges are not timed. In the tap buffers, more area (S3) did not help, because the larger gate slows the edge that drives it.
+
+The built cell was then run on the scratch bench of section 1 at tt without mismatch, with the tap block's current taken through a zero-volt source between the rail and wr_taps and averaged over 12 cycles. The results are given in the following table.
+
+| Core | Cell | freq (MHz) | Spacing error (LSB) | True-to-complement offset (LSB) | Tap block current (mA) |
+|---|---|---|---|---|---|
+| committed schematic | dec128b | 419.6 | 0.091 | +0.060 | 0.674 |
+| committed schematic | built | 419.5 | 0.062 | +0.028 | 0.668 |
+| with 6 fF and 4 fF of wire | dec128b | 337.7 | 0.253 | +0.205 | 0.541 |
+| with 6 fF and 4 fF of wire | built | 337.7 | 0.219 | +0.172 | 0.536 |
+
+The wired core moves the node's edges, and both cells read a true-to-complement offset about 0.15 LSB higher there than on the committed core.
+
+## 5. Runs of the built tap cell
+
+Bench steady was run by `signoff sim` in the worktree of the built cell (commit ce466f4, schematic core without wire), at the four locked corners with `--samples 0` and at the four skewed corners of sweeps/crossed_corners.toml. The figures of commit dec128b come from its CI run (locked corners) and from the runs recorded in Crossed corners (skewed corners). They are given in the following table.
+
+| Corner | freq_mhz | spacing_err_lsb | dec128b spacing_err_lsb | true_comp_offset_lsb | node_err_lsb | power_mw |
+|---|---|---|---|---|---|---|
+| tt | 419.5 | 0.068 | 0.092 | +0.028 | 0.123 | 5.658 |
+| ss_hot | 336.3 | 0.160 | 0.164 | +0.040 | 0.198 | 4.390 |
+| ss_cold | 386.3 | 0.115 | 0.089 | -0.056 | 0.090 | 4.668 |
+| ff_cold | 522.2 | 0.139 | 0.078 | -0.092 | 0.058 | 7.346 |
+| sf_cold | 437.8 | 0.225 | 0.097 | -0.154 | 0.066 | 6.22 |
+| sf_hot | 388.6 | 0.103 | 0.117 | +0.035 | 0.132 | 5.05 |
+| fs_cold | 457.7 | 0.071 | 0.160 | +0.047 | 0.095 | 6.56 |
+| fs_hot | 388.2 | 0.152 | 0.152 | +0.054 | 0.188 | 5.12 |
+
+Every corner is within 0.25 LSB and keeps its 40 taps in order. The cold corners lost margin, because the restoring inverter's longer pull-down (0.27 um against 0.15 um) slows the complement path more at -40 C than at 27 C, and at sf, -40 C the true-to-complement offset went from -0.019 to -0.154 LSB.
+
+The fixed-seed mismatch run of row spacing_mismatch (`signoff sim signoff/wiggle_ring.toml steady --corner tt --samples 20 -j 3`, seed = sample number) gave the following figures. The columns are those of section 3.
+
+| Sample | Tap-level worst (LSB) | Node-level worst (LSB) | True-to-complement offset (LSB) | freq_mhz | power_mw |
+|---|---|---|---|---|---|
+| 1 | 0.293 | 0.159 | +0.021 | 417.3 | 5.621 |
+| 2 | 0.297 | 0.210 | +0.049 | 416.1 | 5.621 |
+| 3 | 0.279 | 0.175 | +0.019 | 418.7 | 5.633 |
+| 4 | 0.291 | 0.171 | +0.043 | 420.4 | 5.659 |
+| 5 | 0.307 | 0.249 | +0.023 | 421.9 | 5.684 |
+| 6 | 0.213 | 0.177 | +0.033 | 419.6 | 5.635 |
+| 7 | 0.347 | 0.166 | +0.035 | 422.7 | 5.704 |
+| 8 | 0.340 | 0.151 | +0.021 | 413.9 | 5.567 |
+| 9 | 0.296 | 0.147 | +0.043 | 420.7 | 5.685 |
+| 10 | 0.204 | 0.222 | +0.015 | 419.1 | 5.642 |
+| 11 | 0.288 | 0.183 | +0.030 | 420.6 | 5.712 |
+| 12 | 0.250 | 0.181 | +0.009 | 421.9 | 5.693 |
+| 13 | 0.221 | 0.168 | +0.043 | 425.8 | 5.773 |
+| 14 | 0.190 | 0.135 | +0.010 | 420.4 | 5.629 |
+| 15 | 0.174 | 0.162 | +0.030 | 415.1 | 5.556 |
+| 16 | 0.256 | 0.198 | +0.047 | 420.9 | 5.680 |
+| 17 | 0.238 | 0.157 | +0.011 | 419.5 | 5.644 |
+| 18 | 0.256 | 0.164 | +0.034 | 418.6 | 5.663 |
+| 19 | 0.337 | 0.162 | +0.013 | 419.3 | 5.657 |
+| 20 | 0.284 | 0.183 | +0.032 | 417.5 | 5.601 |
+
+Every sample is within the specification's 0.4 LSB, from 0.174 to 0.347 LSB with a mean of 0.268 LSB (0.328 LSB in section 3). Samples 7 and 8 (0.347 and 0.340 LSB) lie at or above the design target of 0.34 LSB. The node-level figures are those of section 3 within 0.004 LSB, so the gain is in the tap paths. The row is met on the schematic core, which carries no wire.
