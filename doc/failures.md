@@ -13,7 +13,7 @@ Each entry is a design failure met while building the IP, with its cause and its
 7. The ring-node part of the spacing mismatch was 0.096 LSB rms per adjacent pair, against the plan's 0.05. Runs with mismatch switched off in chosen subcircuits (runs/mismatch.md, section 1) put 0.078 LSB of it in the ring stages, almost all in the 0.80/0.34 pull-down, and 0.056 LSB in the links, mostly in their minimum-size input inverters, whose threshold offset acts on the slow node edge. The pull-down is now 1.20/0.68 (three times the area, and weaker, which brought the node's falling-edge offset at tt from -0.48 to about +0.27 LSB), the pull-up 3.50/0.25 to keep the node load, and the link inputs twice the minimum width. That gave 0.058 LSB. Links 1.5 times larger in W and L gave 0.055 LSB but slowed the ring to 273 MHz, and were not kept.
 8. With the resized ring, the stacked-replica tap cell over-corrected, and bench steady read 0.26 LSB at tt and 0.46 LSB at ss_hot, with true-to-complement offsets of +0.24 and +0.38 LSB. The new ring's duty moves much more with temperature than the landed ring's, from -0.50 LSB (sf, -40 C) to +1.02 LSB (fs, 125 C), because its long pull-down and short pull-up change strength differently with temperature, and the cell's correction followed only 0.65 of that change. A replica with the ring stage's own lengths (0.42/0.82 and 1.00/0.25, about a third of the stage's strength) followed 0.86 of it, and a longer true-path pull-down (0.42/0.30) and a wider complement pass gate took out the remaining offset at tt. On the scratch bench of runs/mismatch.md without mismatch, the spacing error came to 0.085, 0.116, 0.073 and 0.090 LSB at tt, ss_hot, ss_cold and ff_cold, and 0.121 and 0.130 LSB at sf, -40 C and fs, 125 C.
 9. Row spacing_mismatch, attempt 2 of 3. With the ring and links sized for matching (entry 7) and the tap cell of entry 8, the CI run of commit dec128b put 2 of the 20 fixed-seed samples over 0.4 LSB (0.454 and 0.425), against 8 of 20 on the landed design. The stacked tap cell of entries 5 and 6 had given 0.210 to 0.383 LSB with the landed ring, in a `signoff sim` run of its own, so the retuned replica's pull-down (0.42/0.82, 0.34 um2, against 0.57 um2 for the stack) gave back part of that gain. The row stays open. The next attempt is a replica with the ring stage's lengths and more area at the same strength.
-10. Row spacing_mismatch, attempt 3 of 3. On a bench of 60 tap cells driven by one recorded ring-node waveform, each cell with its own mismatch (Mismatch runs, section 4), the tap cell of entry 8 had a tap-path sigma of 3.75 ps on the true path and 6.12 ps on the complement path at tt. The replica gave 2.26 and 3.05 ps of it, and the restoring inverter's 0.62/0.15 pull-down most of the complement path's remainder. Larger restoring devices lowered their own share but slowed the replica's output, which they alone load, so the replica's share rose by about as much. Gate area also costs tap current (0.025 mA for 0.19 um2 added to every cell). The cell now has a 0.74/0.27 and 1.40/0.15 restoring inverter, a true inverter with its area in the timed pull-down (0.84/0.36) and a minimum-width pull-up, and minimum-width pull-downs in the tap buffers, whose falling edges are not timed. It gives 3.51 and 4.48 ps, and the tap block draws 0.668 mA against 0.674 mA before. The 2.5 ps target of a tap path is not reached, because the replica alone gives 2.4 and 2.9 ps, and its area is fixed by the load it puts on the ring node. The fixed-seed run of bench steady gave 0.174 to 0.347 LSB over the 20 samples, so the row is met on the schematic core. The longer restoring pull-down slows the complement path more at -40 C than at 27 C, so the cold corners lost margin, and at sf, -40 C the spacing error rose from 0.097 to 0.225 LSB (true-to-complement offset -0.154 LSB).
+10. Row spacing_mismatch, attempt 3 of 3. On a bench of 60 tap cells driven by one recorded ring-node waveform, each cell with its own mismatch (Mismatch runs, section 4), the tap cell of entry 8 had a tap-path sigma of 3.75 ps on the true path and 6.12 ps on the complement path at tt. The replica gave 2.26 and 3.05 ps of it, and the restoring inverter's 0.62/0.15 pull-down most of the complement path's remainder. Larger restoring devices lowered their own share but slowed the replica's output, which they alone load, so the replica's share rose by about as much. Gate area also costs tap current (0.025 mA for 0.19 um2 added to every cell). The cell now has a 0.74/0.27 and 1.40/0.15 restoring inverter, a true inverter with its area in the timed pull-down (0.84/0.36) and a minimum-width pull-up, and minimum-width pull-downs in the tap buffers, whose falling edges are not timed. It gives 3.51 and 4.48 ps, and the tap block draws 0.668 mA against 0.674 mA before. The 2.5 ps target of a tap path is not reached, because the replica alone gives 2.4 and 2.9 ps, and its area is fixed by the load it puts on the ring node. The fixed-seed run of bench steady gave 0.174 to 0.347 LSB over the 20 samples, so the row is met on the schematic core. The longer restoring pull-down slows the complement path more at -40 C than at 27 C, so the cold corners lost margin, and at sf, -40 C the spacing error rose from 0.097 to 0.225 LSB (true-to-complement offset -0.154 LSB). On the scratch bench with the planned wire (6 fF on each ring node, 4 fF on each link driver's output), neither this cell nor the cell of entry 8 holds 0.25 LSB at ss_hot and fs_hot (0.371 and 0.383 LSB against 0.343 and 0.363), because the slower node edges raise the true-to-complement offset by about 0.15 LSB at tt. The balance must be set again once the drawn core is in the benches.
 
 ## 2. Regulator
 

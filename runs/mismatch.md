@@ -104,6 +104,21 @@ The built cell was then run on the scratch bench of section 1 at tt without mism
 
 The wired core moves the node's edges, and both cells read a true-to-complement offset about 0.15 LSB higher there than on the committed core.
 
+The same scratch bench was run with the wired core at the other corners, with the rail held at 1.8 V and the skewed corners at nominal resistors and capacitors. The results are given in the following table (spacing error, then true-to-complement offset, in LSB).
+
+| Corner | freq (MHz) | dec128b spacing | dec128b offset | Built spacing | Built offset | Built tap block current (mA) |
+|---|---|---|---|---|---|---|
+| tt | 337.7 | 0.253 | +0.205 | 0.219 | +0.172 | 0.536 |
+| ss_hot | 271.1 | 0.343 | +0.221 | 0.371 | +0.250 | 0.443 |
+| ss_cold | 310.4 | 0.187 | +0.164 | 0.087 | +0.063 | 0.485 |
+| ff_cold | 417.0 | 0.096 | +0.081 | 0.049 | +0.016 | 0.650 |
+| sf_cold | 349.8 | 0.059 | +0.036 | 0.109 | -0.075 | 0.541 |
+| sf_hot | 313.3 | 0.227 | +0.164 | 0.265 | +0.203 | 0.509 |
+| fs_cold | 366.9 | 0.288 | +0.259 | 0.209 | +0.181 | 0.578 |
+| fs_hot | 311.4 | 0.363 | +0.245 | 0.383 | +0.267 | 0.519 |
+
+With the planned wire, neither cell holds 0.25 LSB at every corner. Both read a positive offset of 0.16 to 0.27 LSB at tt and the hot corners, so the tap cell's true-to-complement balance must be set again on the core that the benches will carry, and its hot-to-cold spread (0.34 LSB for the built cell, 0.22 LSB for the cell of commit dec128b) then leaves little margin.
+
 ## 5. Runs of the built tap cell
 
 Bench steady was run by `signoff sim` in the worktree of the built cell (commit ce466f4, schematic core without wire), at the four locked corners with `--samples 0` and at the four skewed corners of sweeps/crossed_corners.toml. The figures of commit dec128b come from its CI run (locked corners) and from the runs recorded in Crossed corners (skewed corners). They are given in the following table.
