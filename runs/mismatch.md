@@ -121,7 +121,7 @@ With the planned wire, neither cell holds 0.25 LSB at every corner. Both read a 
 
 ## 5. Runs of the built tap cell
 
-Bench steady was run by `signoff sim` in the worktree of the built cell (commit ce466f4, schematic core without wire), at the four locked corners with `--samples 0` and at the four skewed corners of sweeps/crossed_corners.toml. The figures of commit dec128b come from its CI run (locked corners) and from the runs recorded in Crossed corners (skewed corners). They are given in the following table.
+Bench steady was run by `signoff sim` on commit ce466f4 (schematic core without wire) at the four locked corners with `--samples 0` and at the four skewed corners of sweeps/crossed_corners.toml. The figures of commit dec128b come from its CI run (locked corners) and from the runs recorded in Crossed corners (skewed corners). They are given in the following table.
 
 | Corner | freq_mhz | spacing_err_lsb | dec128b spacing_err_lsb | true_comp_offset_lsb | node_err_lsb | power_mw |
 |---|---|---|---|---|---|---|
