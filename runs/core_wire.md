@@ -64,3 +64,21 @@ With the ring stage 1.6 times wider and every link driver's pull-up at 0.60 um, 
 On the same extraction with the committed sizes the core row reads 0.239, 0.248, 0.218 and 0.209 LSB at tt, ss_hot, ss_cold and ff_cold (README, section 1). The uniform loads of section 2 run the core about 10% faster than the extraction (276.2 against about 250 MHz at tt), because the extraction's coupling between nets that switch in opposite directions counts more than a grounded capacitor.
 
 Bench steady on the same extraction (a scratch configuration that gives wr_core its layout with parasitics "c") ran at 244.1 MHz at tt, with a spacing error of 0.605 LSB, a true-to-complement offset of +0.391 LSB, a node error of 0.242 LSB and 4.94 mW. At ss_hot the rings ran too slowly for its window (tap 0 had 25 of the 31 rising edges the bench needs).
+
+## 4. Widened ring stage on the drawn core
+
+The ring stage 1.6 times wider (1.63/0.68 and 5.12/0.25) with every link driver's pull-up at 0.60 um was drawn by the core script of commit 3d647af, which passed Magic's DRC and LVS at these sizes. Its extraction carries 14.2 to 16.0 fF on the ring nodes, 8.4 to 10.3 fF on the main driver outputs, 8.4 to 8.8 fF on the closing ones, 7.1 to 8.4 fF on the skip ones and 8.7 to 10.6 fF on the skip links into the next stage. The main links out of rings 0 and 2, whose driver rows cross their own tile, carry about 1.1 fF more than those out of rings 1 and 3.
+
+| Bench | Corner | freq_mhz | node_err_lsb | Other figures | Ring offsets 0, 1, 2, 3 (LSB) |
+|---|---|---|---|---|---|
+| core | tt | 326.3 | 0.185 | | +0.001, +0.034, +0.076, -0.112 |
+| core | ss_hot | 267.3 | 0.180 | | +0.041, +0.001, +0.069, -0.111 |
+| core | ss_cold | 310.1 | 0.177 | | -0.053, +0.054, +0.103, -0.104 |
+| core | ff_cold | 392.4 | 0.190 | | -0.029, +0.068, +0.075, -0.114 |
+| core, driver loads equalized by grounded capacitors | tt | 321.7 | 0.189 | | +0.017, -0.030, +0.117, -0.104 |
+| core, driver loads equalized by grounded capacitors | ss_hot | 264.2 | 0.184 | | +0.056, -0.066, +0.112, -0.102 |
+| core, driver loads equalized by grounded capacitors | ff_cold | 387.4 | 0.190 | | -0.014, +0.005, +0.118, -0.109 |
+| steady (tap cell of commit dec128b) | tt | 326.6 | 0.189 | spacing 0.415 LSB, true-to-complement offset +0.176 LSB, 6.57 mW | |
+| steady (tap cell of commit dec128b) | ss_hot | 267.6 | 0.183 | spacing 0.477 LSB, true-to-complement offset +0.228 LSB, 5.16 mW | |
+
+The widened stage brings the frequency within the specification at every corner, but the IP then draws 6.57 mW at tt against the 6 mW limit, and the ring offsets stay near 0.18 LSB. Equal total capacitance on the driver outputs does not remove them, so they come from the pattern of coupling between the nets of this layout rather than from the grounded load alone.
