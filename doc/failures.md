@@ -62,3 +62,4 @@ Each entry is a design failure met while building the IP, with its cause and its
 11. Grounded capacitors that equalized the loads of that floorplan's extraction class by class showed that unequal link driver loads set most of its node error (0.336 LSB with none equalized, 0.198 LSB with equal driver loads, 0.302 LSB with equal node loads; runs/core_wire.md, section 1). Every link of one kind needs the same driver load, whatever the node loads.
 12. Even with every load equal, wire on the link driver outputs puts ring 0, the only ring whose main input is a non-inverting link, 0.13 to 0.17 LSB late (runs/core_wire.md, section 2), because a loaded driver output rises and falls at different rates and the closing links' effective phase moves against that of the inverting links. Wider pass gates in the closing links did not help, and a weaker pull-up in every link driver halved the offset (0.080 LSB at 0.50 um). On the committed layout's extraction the same change moved the error to rings 0 and 3 (0.226 LSB at tt), because that layout's closing and skip driver loads are not those of the other links. The link drivers must be balanced for the drawn core's own loads, together with the layout.
 13. Bench steady on the committed core's extraction ran at 244.1 MHz at tt with a spacing error of 0.605 LSB (true-to-complement offset +0.391 LSB), and too slowly at ss_hot for its window (runs/core_wire.md, section 3). Under the same loads on the schematic a ring stage 1.6 times wider runs at 367 MHz at tt and 298 MHz at ss_hot, against 276 and 222 MHz. Before the benches move to the extraction, the ring stage must be widened for its wire, the link drivers balanced (entry 12) and the tap cells retuned to the loaded nodes' duty.
+14. A ring stage 1.6 times wider on the drawn core (runs/core_wire.md, section 4) ran at 326.6 MHz at tt and 267.6 MHz at ss_hot in bench steady, but drew 6.57 mW at tt against the 6 mW limit, and its ring offsets stayed near 0.18 LSB, because the driver rows of rings 0 and 2 cross their own tiles and couple to their own nodes. Widening the ring cannot pay for 13 to 16 fF of wire on every node within the power limit. The wire itself must come down, with every link of a kind routed alike in its coupling as well as its length, before the ring is resized.
