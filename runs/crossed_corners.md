@@ -31,3 +31,19 @@ Bench regulator_loop ran at all seven corners. The first two runs were made with
 Every phase margin is at least 45 degrees and every gain margin at least 10 dB, and the rail settles within 30 ns of the load step at every corner.
 
 Nothing failed in these runs. No case has become a row of the project's configuration, because none found a fault.
+
+## Tap cell sized for matching
+
+The tap cell was then resized for matching (runs/mismatch.md, sections 4 and 5), and bench steady was run again at the seven crossed corners on the schematic with the new cell: at ff_hot_low, ff_res_high and ss_res_low by `signoff sim sweeps/crossed_corners.toml steady --corner ff_hot_low,ff_res_high,ss_res_low --samples 0 -j 3` on commit f5657e9, and at the four skewed corners on commit ce466f4, which has the same circuits. The regulator did not change, so its runs above stand.
+
+| Corner | freq_mhz | spacing_err_lsb | true_comp_offset_lsb | node_err_lsb | power_mw |
+|---|---|---|---|---|---|
+| ff_hot_low | 448.5 | 0.112 | -0.003 | 0.143 | 5.97 |
+| ff_res_high | 473.6 | 0.053 | +0.036 | 0.085 | 6.26 |
+| ss_res_low | 366.6 | 0.151 | -0.046 | 0.153 | 5.16 |
+| sf_cold | 437.8 | 0.225 | -0.154 | 0.066 | 6.22 |
+| sf_hot | 388.6 | 0.103 | +0.035 | 0.132 | 5.05 |
+| fs_cold | 457.7 | 0.071 | +0.047 | 0.095 | 6.56 |
+| fs_hot | 388.2 | 0.152 | +0.054 | 0.188 | 5.12 |
+
+Every spacing error is within 0.25 LSB and every run kept its 40 taps in order. The new cell's longer restoring pull-down costs margin at sf, -40 C (0.225 LSB, against 0.097 LSB with the cell above).
