@@ -34,7 +34,7 @@ Nothing failed in these runs. No case has become a row of the project's configur
 
 ## Tap cell sized for matching
 
-The tap cell was then resized for matching (runs/mismatch.md, sections 4 and 5), and bench steady was run again at the seven crossed corners on the schematic with the new cell: at ff_hot_low, ff_res_high and ss_res_low by `signoff sim sweeps/crossed_corners.toml steady --corner ff_hot_low,ff_res_high,ss_res_low --samples 0 -j 3` on commit f5657e9, and at the four skewed corners on commit ce466f4, which has the same circuits. The regulator did not change, so its runs above stand.
+The tap cell was then resized for matching (runs/mismatch.md, sections 4 and 5), and bench steady was run again at the seven crossed corners on the schematic with the new cell: at ff_hot_low, ff_res_high and ss_res_low by `signoff sim sweeps/crossed_corners.toml steady --corner ff_hot_low,ff_res_high,ss_res_low --samples 0 -j 3` on commit 5dc8414, and at the four skewed corners on commit ce466f4, which has the same circuits. The regulator did not change, so its runs above stand.
 
 | Corner | freq_mhz | spacing_err_lsb | true_comp_offset_lsb | node_err_lsb | power_mw |
 |---|---|---|---|---|---|
