@@ -571,7 +571,7 @@ for {set pass 0} {$pass < 10 && !$settled} {incr pass} {
         }
     }
 }
-if {!$settled} { puts "warning: lane spill did not settle" }
+if {!$settled} { error "lane spill did not settle" }
 
 # node rows: the metal on each side of the stack, and the longest total
 foreach item $geometry {
@@ -655,7 +655,7 @@ foreach item $geometry {
                 set tail [expr {abs($end - $limit)}]
                 set end $limit
                 puts [format "note: %s padded %.2f um in metal4 along its lane" $name $tail]
-                if {$tail > [dict get $spill $name]} { puts "warning: spill of $name longer than its lane keeps" }
+                if {$tail > [dict get $spill $name]} { error "spill of $name longer than its lane keeps" }
             }
             row $name $layer $px $end $pin_y
         }
@@ -702,8 +702,7 @@ proc head_stack_y {net x head_y pin_y} {
         set y [expr {$head_y - $toward * $step * 0.05}]
         if {[clear_of_rows $net $x $y]} { return $y }
     }
-    puts "warning: no clear place for the driver head of $net"
-    return $head_y
+    error "no clear place for the driver head of $net"
 }
 
 foreach item $geometry {
