@@ -25,19 +25,22 @@ xpr  rep  node vring vring sky130_fd_pr__pfet_01v8 w=1.00 l=0.25 ad=0.290 as=0.2
 xnm  r    rep  vss   vss   sky130_fd_pr__nfet_01v8 w=0.74 l=0.27 ad=0.215 as=0.215 pd=2.06 ps=2.06
 xpm  r    rep  vring vring sky130_fd_pr__pfet_01v8 w=1.40 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
 
-* True path inverter, only its fall is timed, so the area goes to the
-* pull-down and the pull-up stays at minimum width.
+* True path inverter. Its fall times the true tap, so the matching area
+* goes to the pull-down. Its rise ends the tap's high time, and a pull-up
+* at minimum width left the taps 54% high at ss_hot, which failed the
+* test mode's run check.
 xnt  t    r    vss   vss   sky130_fd_pr__nfet_01v8 w=0.84 l=0.36 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xpt  t    r    vring vring sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpt  t    r    vring vring sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * complement path, always-on pass gate
 xnc  r    vring c     vss   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xpc  r    vss  c     vring sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 
 * tap buffers, one input buffer and 10 fF of wire each
-* only the rising tap edge is timed, so the pull-down is at minimum width
-xnbt true t    vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* The rising tap edge is timed, and the pull-down ends the high time that
+* test mode samples.
+xnbt true t    vss   vss   sky130_fd_pr__nfet_01v8 w=0.50 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpbt true t    vring vring sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-xnbc comp c    vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnbc comp c    vss   vss   sky130_fd_pr__nfet_01v8 w=0.50 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpbc comp c    vring vring sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 .ends
 

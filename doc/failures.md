@@ -15,6 +15,8 @@ Each entry is a design failure met while building the IP, with its cause and its
 9. Row spacing_mismatch, attempt 2 of 3. With the ring and links sized for matching (entry 7) and the tap cell of entry 8, the CI run of commit dec128b put 2 of the 20 fixed-seed samples over 0.4 LSB (0.454 and 0.425), against 8 of 20 on the landed design. The stacked tap cell of entries 5 and 6 had given 0.210 to 0.383 LSB with the landed ring, in a `signoff sim` run of its own, so the retuned replica's pull-down (0.42/0.82, 0.34 um2, against 0.57 um2 for the stack) gave back part of that gain. The row stays open. The next attempt is a replica with the ring stage's lengths and more area at the same strength.
 10. Row spacing_mismatch, attempt 3 of 3. On a bench of 60 tap cells driven by one recorded ring-node waveform, each cell with its own mismatch (Mismatch runs, section 4), the tap cell of entry 8 had a tap-path sigma of 3.75 ps on the true path and 6.12 ps on the complement path at tt. The replica gave 2.26 and 3.05 ps of it, and the restoring inverter's 0.62/0.15 pull-down most of the complement path's remainder. Larger restoring devices lowered their own share but slowed the replica's output, which they alone load, so the replica's share rose by about as much. Gate area also costs tap current (0.025 mA for 0.19 um2 added to every cell). The cell now has a 0.74/0.27 and 1.40/0.15 restoring inverter, a true inverter with its area in the timed pull-down (0.84/0.36) and a minimum-width pull-up, and minimum-width pull-downs in the tap buffers, whose falling edges are not timed. It gives 3.51 and 4.48 ps, and the tap block draws 0.668 mA against 0.674 mA before. The 2.5 ps target of a tap path is not reached, because the replica alone gives 2.4 and 2.9 ps, and its area is fixed by the load it puts on the ring node. The fixed-seed run of bench steady gave 0.174 to 0.347 LSB over the 20 samples, so the row is met on the schematic core. The longer restoring pull-down slows the complement path more at -40 C than at 27 C, so the cold corners lost margin, and at sf, -40 C the spacing error rose from 0.097 to 0.225 LSB (true-to-complement offset -0.154 LSB). On the scratch bench with the planned wire (6 fF on each ring node, 4 fF on each link driver's output), neither this cell nor the cell of entry 8 holds 0.25 LSB at ss_hot and fs_hot (0.371 and 0.383 LSB against 0.343 and 0.363), because the slower node edges raise the true-to-complement offset by about 0.15 LSB at tt. The balance must be set again once the drawn core is in the benches.
 
+11. The tap cell sized for matching (entry 10) first had a minimum-width pull-up in the true inverter and minimum-width pull-downs in the tap buffers, because those edges do not time a tap. They do end its high time, and at ss_hot the true taps were high for 53 to 55% of the period and the complement taps for 51 to 52%. The sampled words then held up to 22 ones at the tap pins, more after the front end's input buffers, and the run check failed at ss_hot and ss_cold (test_ok 0 in bench supply_step of the CI run of commit b4b90d1). The true inverter's pull-up is back at 0.84 um and the buffers' pull-downs at 0.50 um, as in the cell before, which brings the taps to 50 to 52% high at ss_hot in bench steady.
+
 ## 2. Regulator
 
 1. A thick-oxide NMOS bias diode needs 1.16 V at 10 uA at ss_cold, against the 1.2 V reference, so the bias collapsed. The diode and its mirror are native devices (about 0.35 V), so the current follows the bias resistor.
