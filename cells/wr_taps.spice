@@ -37,7 +37,7 @@ xpc  r    vss  c     vring sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.2
 
 * tap buffers, one input buffer and 10 fF of wire each
 * The rising tap edge is timed, and the pull-down ends the high time that
-* test mode samples.
+* the test mode samples.
 xnbt true t    vss   vss   sky130_fd_pr__nfet_01v8 w=0.50 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpbt true t    vring vring sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 xnbc comp c    vss   vss   sky130_fd_pr__nfet_01v8 w=0.50 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
