@@ -63,3 +63,7 @@ The CPU minutes of each bench, taken from each run's deck and log times, are giv
 | wr_core (second clone) | core, with its fault | 8 | about 20 | about 3 |
 
 The longest run is supply_step, over the 30-minute run budget on this loaded machine. The powerup runs, at 21 to 27 minutes, took about twice their time of the last CI run, because the machine ran ten ngspice processes at once.
+
+## 7. Commit b4b90d1
+
+`.ci/run` ran on a clean clone with an empty HOME (and the machine's PATH, PDK_ROOT, PDK, FLOW_HOME and PYTHON_EXE), on this project's 8-core machine, from 03:44 (UTC, 2026-12-21). For its last seven minutes two scratch runs of bench steady shared the machine. The spec check of signoff/wiggle_ring.toml took 3691 s and failed row test_mode: bench supply_step read test_ok 0 at ss_hot and ss_cold (period deviation 1.18 and 1.61%), because the resized tap cell left the taps high for more than half the period (Design failures, section 1, entry 11). Row spacing_mismatch was met. The run was stopped at 04:48, during its faults check, to run the mended commit, so it has no verdict and no faults or signoff/wr_core.toml figures. Its supply_step runs started 18 minutes into the spec check and took about 36 to 45 minutes, the longest runs, over the 30-minute run budget.
