@@ -16,36 +16,36 @@ wiggle-ring is a transistor-level multiphase clock IP on SKY130 for the high-res
 
 ## 1 Results
 
-The figures below come from the `signoff run` of CI on a clean clone of commit dec128b, which ended SIGNOFF OPEN. Every row of signoff/wiggle_ring.toml is simulated on the schematic, with the core as its schematic, and the last row is simulated on the extracted core in signoff/wr_core.toml. Limits are the specification's. A dash marks a figure that the run had not yet printed when this table was written (at 00:20 the supply_step run at ss_hot had ended and the other three had run about 45 minutes); the core row comes from a `signoff run` of signoff/wr_core.toml on a second clean clone of the same commit, which ended SIGNOFF PASS.
+The figures below come from the `signoff run` of CI on a clean clone of commit ade5add (runs/ci.md, section 8). Every row of signoff/wiggle_ring.toml is simulated on the schematic, with the core as its schematic, which carries no wire, and the last row is simulated on the extracted core in signoff/wr_core.toml. Limits are the specification's.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| freq (MHz) | 240 to 640 | 419.7 | 336.5 | 386.3 | 522.3 |
-| spacing (LSB) | at most 0.25 | 0.092 | 0.164 | 0.089 | 0.078 |
-| spacing_mismatch (LSB, worst of 20 samples) | at most 0.4 | 0.454 | | | |
+| freq (MHz) | 240 to 640 | 419.5 | 336.3 | 386.3 | 522.2 |
+| spacing (LSB) | at most 0.25 | 0.101 | 0.168 | 0.167 | 0.199 |
+| spacing_mismatch (LSB, worst of 20 samples) | at most 0.4 | 0.358 | | | |
 | function (ordered taps) | 40 | 40 | 40 | 40 | 40 |
-| power (mW) | at most 6, tt only | 5.68 |  |  |  |
+| power (mW) | at most 6, tt only | 5.72 |  |  |  |
 | lock_inphase (cycles) | at most 150 | 2 | 2 | 2 | 2 |
 | lock_reversed (cycles) | at most 150 | 1 | 2 | 1 | 1 |
 | lock_random (cycles) | at most 150 | 1 | 1 | 1 | 1 |
-| supply_step (%) | at most 2 | — | 1.20 | — | — |
-| test_mode (pass) | 1 | — | 1 | — | — |
-| startup (ns) | at most 500 | 71.2 | 109.0 | 103.7 | 41.1 |
-| startup_overshoot, own row (V) | at most 1.95 | 1.802 | 1.803 | 1.802 | 1.802 |
-| function_powerup (taps) | 40, tt only | 40 |  |  |  |
-| reg_phase_margin (deg) | at least 45 | 66.6 | 69.2 | 74.2 | 64.1 |
-| reg_gain_margin (dB) | at least 10 | 14.9 | 15.6 | 13.5 | 15.1 |
-| core_node_error, extracted core (LSB) | at most 0.25 | 0.239 | 0.248 | 0.218 | 0.209 |
+| supply_step (%) | at most 2 | @SS_TT | @SS_SH | @SS_SC | @SS_FC |
+| test_mode (pass) | 1 | @TM_TT | @TM_SH | @TM_SC | @TM_FC |
+| startup (ns) | at most 500 | @ST_TT | @ST_SH | @ST_SC | @ST_FC |
+| startup_overshoot, own row (V) | at most 1.95 | @OV_TT | @OV_SH | @OV_SC | @OV_FC |
+| function_powerup (taps) | 40, tt only | @FP_TT |  |  |  |
+| reg_phase_margin (deg) | at least 45 | @PM_TT | @PM_SH | @PM_SC | @PM_FC |
+| reg_gain_margin (dB) | at least 10 | @GM_TT | @GM_SH | @GM_SC | @GM_FC |
+| core_node_error, extracted core (LSB) | at most 0.25 | @CN_TT | @CN_SH | @CN_SC | @CN_FC |
 
-Row spacing_mismatch is open. In the fixed-seed mismatch run of bench steady (20 samples at tt), samples 19 and 20 exceed 0.4 LSB (0.454 and 0.425 LSB) and the other 18 lie from 0.249 to 0.395 LSB, against 8 of 20 over the limit on the landed design. The ring's pull-down and the link inputs were sized for matching, which took the node-level part from 0.096 to 0.058 LSB rms per adjacent pair. The tap replica was then rebuilt with the ring stage's own lengths so that the tap cells follow the ring's duty over temperature and process skew, and its smaller pull-down raised the tap-path part again. runs/mismatch.md records the sizing runs, the input current budget and each sample, and Design failures, section 1, the causes. This is the row's second recorded attempt.
+Row spacing_mismatch is met. In the fixed-seed mismatch run of bench steady (20 samples at tt) the worst adjacent spacing lies from 0.198 to 0.358 LSB, against 0.249 to 0.454 LSB before and 8 of 20 samples over 0.4 LSB on the landed design. The ring's pull-down and the link inputs were sized for matching first, which took the node-level part from 0.096 to 0.058 LSB rms per adjacent pair. The tap cell's restoring inverter and true-path pull-down were then sized for matching within the same block current (runs/mismatch.md, sections 4 and 5), which brings a tap path to about 3.5 ps sigma on the true edge and 4.5 ps on the complement edge. That is short of the plan's 2.5 ps, because the replica's own share (2.4 to 2.9 ps) is set by its input load on the ring node. A first cut of that cell also put minimum-width devices on the edges that end a tap's high time, which left the taps more than half the period high and failed the test mode's run check at the 1.62 V corners. Those devices are back at their earlier sizes (Design failures, section 1, entries 10 and 11).
 
-The regulator now drives its follower's gate through a PMOS source follower, with a resistor in series with a smaller Miller capacitor, and in bench regulator_loop the rail comes back within 5 mV 13 to 30 ns after a 0.5 mA step (reg_settle_ns). Bench supply_step measures from the first cycle on a settled rail, and fails unless that window holds the whole test window with a rising and a falling VIN edge inside it and two of each in all. Bench steady prints the rail's drift over its measured window (0.9 to 1.6 mV over the four corners) and the node-level error of the rising ring-node edges (0.060 to 0.196 LSB).
+The regulator drives its follower's gate through a PMOS source follower, with a resistor in series with a smaller Miller capacitor, and in bench regulator_loop the rail comes back within 5 mV 13 to 30 ns after a 0.5 mA step (reg_settle_ns). Bench supply_step measures from the first cycle on a settled rail, and fails unless that window holds the whole test window with a rising and a falling VIN edge inside it and two of each in all. Bench steady prints the rail's drift over its measured window (1.1 to 1.6 mV over the four corners) and the node-level error of the rising ring-node edges (0.060 to 0.196 LSB).
 
-The core is drawn (layout/wr_core.tcl, picture in doc/wr_core.png) and passes DRC in KLayout and Magic, LVS, its own row core_node_error at the four corners and its planted fault (uneven node padding) in signoff/wr_core.toml. Its four rings sit in the quadrants of a square, each a column of five tiles, with every link and node padded to the longest of its kind. The drawn core is not yet simulated in the IP's benches. Its wiring puts 13 to 15 fF on each ring node and 7 to 10 fF on each link driver's output, and on its extraction the ring runs at 244 MHz in bench core at tt and 197 MHz at ss_hot, against 420 MHz at tt in bench steady on the schematic. A run of bench steady on the extraction of an earlier version of the same layout (commit 52b75e6) gave 247.6 MHz at tt and a spacing error of 0.647 LSB. The IP's benches therefore simulate the schematic core, which carries no wire because LVS refuses the estimated wire capacitors, and the pending row core_in_benches holds this. Design failures, section 5, records the three layouts drawn and why each is too slow.
+The core is drawn (layout/wr_core.tcl, picture in doc/wr_core.png) and passes DRC in KLayout and Magic, LVS, its own row core_node_error at the four corners and its planted fault (uneven node padding) in signoff/wr_core.toml. Its four rings sit in the quadrants of a square, each a column of five tiles, with every link and node padded to the longest of its kind. The script draws ring stages from 1.02 to 1.60 um (pull-down) by 2.90 to 4.80 um (pull-up) and the link drivers' sizes of the next resizing with no DRC error and an LVS match. The drawn core is not yet simulated in the IP's benches, and the pending row core_in_benches holds this. Its wiring puts 13 to 15 fF on each ring node and 8 to 11 fF on each link driver's output. Bench steady on its extraction ran at 244.1 MHz at tt with a spacing error of 0.605 LSB, and too slowly at ss_hot for its window. A ring stage 1.6 times wider meets the frequency row on the extraction (326.6 MHz at tt, 267.6 MHz at ss_hot) but draws 6.57 mW at tt, and the layout's coupling leaves its ring offsets near 0.18 LSB. The wire must come down, with every link of a kind coupled alike, before the ring is resized for it. runs/core_wire.md records these runs, and Design failures, section 5, the layouts tried.
 
-Each block's shortest bench was also run at seven crossed corners (skewed process at both temperature ends, fast and hot at the low supply, and the poly resistors against the transistors), and no row failed there (runs/crossed_corners.md). The phase model, the jitter estimate, the logic bench, the reset test, the OpenROAD flow and the sampling skew are not built yet, so their rows are open too.
+Each block's shortest bench was also run at seven crossed corners (skewed process at both temperature ends, fast and hot at the low supply, and the poly resistors against the transistors), and no row failed there (runs/crossed_corners.md). @CROSSED The phase model, the jitter estimate, the logic bench, the reset test, the OpenROAD flow and the sampling skew are not built yet, so their rows are open too.
 
-The test read from SO in bench supply_step runs WINDOW = 2 with REF_CLK at 50 MHz and TCK at 200 MHz. Input power at tt is 5.68 mW, of which runs/mismatch.md gives the share of each block. The benches feed the supplies through 1 nH and 0.2 ohm, with a 30 ohm loss resistor across each inductor.
+The test read from SO in bench supply_step runs WINDOW = 2 with REF_CLK at 50 MHz and TCK at 200 MHz. Input power at tt is 5.72 mW, 0.12 mW over the 5.6 mW design budget, and runs/mismatch.md gives the share of each block. The benches feed the supplies through 1 nH and 0.2 ohm, with a 30 ohm loss resistor across each inductor.
 
 ## 2 Running it
 

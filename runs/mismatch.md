@@ -162,3 +162,32 @@ The fixed-seed mismatch run of row spacing_mismatch (`signoff sim signoff/wiggle
 | 20 | 0.284 | 0.183 | +0.032 | 417.5 | 5.601 |
 
 Every sample is within the specification's 0.4 LSB, from 0.174 to 0.347 LSB with a mean of 0.268 LSB (0.328 LSB in section 3). Samples 7 and 8 (0.347 and 0.340 LSB) lie at or above the design target of 0.34 LSB. The node-level figures are those of section 3 within 0.004 LSB, so the gain is in the tap paths. The row is met on the schematic core, which carries no wire.
+
+## 6. Runs of the cell as built
+
+The cell of section 5 left the taps high for more than half the period at the 1.62 V corners and failed the test mode there (Design failures, section 1, entry 11), so the true inverter's pull-up went back to 0.84/0.15 and the tap buffers' pull-downs to 0.50/0.15. The fixed-seed mismatch run of row spacing_mismatch of that cell comes from the CI run of commit ade5add on a clean clone (runs/ci.md, section 8). The columns are those of section 3.
+
+| Sample | Tap-level worst (LSB) | Node-level worst (LSB) | True-to-complement offset (LSB) | freq_mhz | power_mw |
+|---|---|---|---|---|---|
+| 1 | 0.293 | 0.160 | -0.029 | 417.3 | 5.682 |
+| 2 | 0.343 | 0.213 | -0.001 | 416.1 | 5.681 |
+| 3 | 0.280 | 0.175 | -0.031 | 418.7 | 5.693 |
+| 4 | 0.292 | 0.173 | -0.007 | 420.4 | 5.720 |
+| 5 | 0.357 | 0.250 | -0.028 | 421.9 | 5.745 |
+| 6 | 0.215 | 0.177 | -0.017 | 419.6 | 5.695 |
+| 7 | 0.294 | 0.165 | -0.015 | 422.7 | 5.765 |
+| 8 | 0.341 | 0.152 | -0.030 | 413.8 | 5.626 |
+| 9 | 0.300 | 0.148 | -0.007 | 420.6 | 5.746 |
+| 10 | 0.258 | 0.222 | -0.035 | 419.0 | 5.704 |
+| 11 | 0.340 | 0.183 | -0.020 | 420.6 | 5.773 |
+| 12 | 0.279 | 0.181 | -0.040 | 421.9 | 5.755 |
+| 13 | 0.216 | 0.168 | -0.007 | 425.8 | 5.835 |
+| 14 | 0.198 | 0.135 | -0.040 | 420.3 | 5.689 |
+| 15 | 0.205 | 0.160 | -0.019 | 415.1 | 5.615 |
+| 16 | 0.309 | 0.199 | -0.003 | 420.9 | 5.739 |
+| 17 | 0.242 | 0.157 | -0.039 | 419.5 | 5.705 |
+| 18 | 0.220 | 0.165 | -0.015 | 418.6 | 5.722 |
+| 19 | 0.340 | 0.162 | -0.038 | 419.2 | 5.716 |
+| 20 | 0.239 | 0.184 | -0.018 | 417.4 | 5.660 |
+
+Every sample is within the specification's 0.4 LSB (0.198 to 0.357 LSB). Five samples lie above the plan's 0.34 LSB design target. The restored devices cost 0.06 mW at tt (5.72 mW in bench steady, against 5.66 mW for the cell of section 5).
