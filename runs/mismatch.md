@@ -190,4 +190,4 @@ The cell of section 5 left the taps high for more than half the period at the 1.
 | 19 | 0.340 | 0.162 | -0.038 | 419.2 | 5.716 |
 | 20 | 0.239 | 0.184 | -0.018 | 417.4 | 5.660 |
 
-Every sample is within the specification's 0.4 LSB (0.198 to 0.357 LSB). Five samples lie above the plan's 0.34 LSB design target. The restored devices cost 0.06 mW at tt (5.72 mW in bench steady, against 5.66 mW for the cell of section 5).
+Every sample is within the specification's 0.4 LSB (0.198 to 0.357 LSB). Four samples lie above the plan's 0.34 LSB design target. The restored devices cost 0.06 mW at tt (5.72 mW in bench steady, against 5.66 mW for the cell of section 5).
