@@ -17,6 +17,8 @@ Each entry is a design failure met while building the IP, with its cause and its
 
 11. The tap cell sized for matching (entry 10) first had a minimum-width pull-up in the true inverter and minimum-width pull-downs in the tap buffers, because those edges do not time a tap. They do end its high time, and at ss_hot the true taps were high for 53 to 55% of the period and the complement taps for 51 to 52%. The sampled words then held up to 22 ones at the tap pins, more after the front end's input buffers, and the run check failed at ss_hot and ss_cold (test_ok 0 in bench supply_step of the CI run of commit b4b90d1). The true inverter's pull-up is back at 0.84 um and the buffers' pull-downs at 0.50 um, as in the cell before, which brings the taps to 50 to 52% high at ss_hot in bench steady.
 
+12. With the untimed edges restored (entry 11), bench steady at the crossed corner sf, -40 C (1.98 V, 3.6 V) read a spacing error of 0.289 LSB against the specification's 0.25, with a true-to-complement offset of -0.214 LSB (runs/crossed_corners.md). The restoring inverter's longer pull-down (0.74/0.27) slows the complement path more at -40 C than at 27 C, and the restored pull-up of the true inverter adds to the true path at that corner. It is not mended yet and is listed as crossed_sf_cold in signoff/pending. A restoring pull-down of minimum length, with the balance at tt set in the true path, is the next attempt.
+
 ## 2. Regulator
 
 1. A thick-oxide NMOS bias diode needs 1.16 V at 10 uA at ss_cold, against the 1.2 V reference, so the bias collapsed. The diode and its mirror are native devices (about 0.35 V), so the current follows the bias resistor.

@@ -47,3 +47,19 @@ The tap cell was then resized for matching (runs/mismatch.md, sections 4 and 5),
 | fs_hot | 388.2 | 0.152 | +0.054 | 0.188 | 5.12 |
 
 Every spacing error is within 0.25 LSB and every run kept its 40 taps in order. The new cell's longer restoring pull-down costs margin at sf, -40 C (0.225 LSB, against 0.097 LSB with the cell above).
+
+## Tap cell as built
+
+The first cut of the resized cell failed the test mode at the 1.62 V corners, and the cell as built has its true inverter's pull-up and its tap buffers' pull-downs back at their earlier sizes (Design failures, section 1, entry 11). Bench steady was run again at the seven crossed corners on commit ade5add by `signoff sim sweeps/crossed_corners.toml steady --samples 0` (three and then four at a time, beside that commit's CI run).
+
+| Corner | freq_mhz | spacing_err_lsb | true_comp_offset_lsb | node_err_lsb | power_mw |
+|---|---|---|---|---|---|
+| ff_hot_low | 448.5 | 0.166 | -0.066 | 0.143 | 6.04 |
+| ff_res_high | 473.6 | 0.075 | -0.017 | 0.086 | 6.33 |
+| ss_res_low | 366.6 | 0.198 | -0.096 | 0.152 | 5.22 |
+| sf_cold | 437.7 | 0.289 | -0.214 | 0.067 | 6.29 |
+| sf_hot | 388.6 | 0.119 | -0.023 | 0.132 | 5.10 |
+| fs_cold | 457.7 | 0.067 | +0.001 | 0.094 | 6.63 |
+| fs_hot | 388.2 | 0.150 | +0.003 | 0.188 | 5.18 |
+
+At sf, -40 C the spacing error of 0.289 LSB exceeds the specification's 0.25 LSB. The cell's true-to-complement offset drifts by about 0.2 LSB from hot to cold at the skewed corner, and the restored true-path pull-up moved it further from zero there. This case is listed as crossed_sf_cold in signoff/pending and is not yet a row of the project's configuration (Design failures, section 1, entry 12). Every other corner is within 0.25 LSB and every run kept its 40 taps in order.
