@@ -28,14 +28,14 @@ The figures below come from the `signoff run` of CI on a clean clone of commit a
 | lock_inphase (cycles) | at most 150 | 2 | 2 | 2 | 2 |
 | lock_reversed (cycles) | at most 150 | 1 | 2 | 1 | 1 |
 | lock_random (cycles) | at most 150 | 1 | 1 | 1 | 1 |
-| supply_step (%) | at most 2 | @SS_TT | @SS_SH | @SS_SC | @SS_FC |
-| test_mode (pass) | 1 | @TM_TT | @TM_SH | @TM_SC | @TM_FC |
-| startup (ns) | at most 500 | @ST_TT | @ST_SH | @ST_SC | @ST_FC |
-| startup_overshoot, own row (V) | at most 1.95 | @OV_TT | @OV_SH | @OV_SC | @OV_FC |
-| function_powerup (taps) | 40, tt only | @FP_TT |  |  |  |
-| reg_phase_margin (deg) | at least 45 | @PM_TT | @PM_SH | @PM_SC | @PM_FC |
-| reg_gain_margin (dB) | at least 10 | @GM_TT | @GM_SH | @GM_SC | @GM_FC |
-| core_node_error, extracted core (LSB) | at most 0.25 | @CN_TT | @CN_SH | @CN_SC | @CN_FC |
+| supply_step (%) | at most 2 | 1.17 | 1.20 | 1.62 | 0.98 |
+| test_mode (pass) | 1 | 1 | 1 | 1 | 1 |
+| startup (ns) | at most 500 | 70.2 | 109.0 | 103.6 | 40.6 |
+| startup_overshoot, own row (V) | at most 1.95 | 1.801 | 1.802 | 1.801 | 1.802 |
+| function_powerup (taps) | 40, tt only | 40 |  |  |  |
+| reg_phase_margin (deg) | at least 45 | 66.7 | 69.2 | 74.3 | 64.2 |
+| reg_gain_margin (dB) | at least 10 | 14.9 | 15.6 | 13.5 | 15.1 |
+| core_node_error, extracted core (LSB) | at most 0.25 | 0.238 | 0.248 | 0.217 | 0.208 |
 
 Row spacing_mismatch is met. In the fixed-seed mismatch run of bench steady (20 samples at tt) the worst adjacent spacing lies from 0.198 to 0.358 LSB, against 0.249 to 0.454 LSB before and 8 of 20 samples over 0.4 LSB on the landed design. The ring's pull-down and the link inputs were sized for matching first, which took the node-level part from 0.096 to 0.058 LSB rms per adjacent pair. The tap cell's restoring inverter and true-path pull-down were then sized for matching within the same block current (runs/mismatch.md, sections 4 and 5), which brings a tap path to about 3.5 ps sigma on the true edge and 4.5 ps on the complement edge. That is short of the plan's 2.5 ps, because the replica's own share (2.4 to 2.9 ps) is set by its input load on the ring node. A first cut of that cell also put minimum-width devices on the edges that end a tap's high time, which left the taps more than half the period high and failed the test mode's run check at the 1.62 V corners. Those devices are back at their earlier sizes (Design failures, section 1, entries 10 and 11).
 
@@ -43,7 +43,7 @@ The regulator drives its follower's gate through a PMOS source follower, with a 
 
 The core is drawn (layout/wr_core.tcl, picture in doc/wr_core.png) and passes DRC in KLayout and Magic, LVS, its own row core_node_error at the four corners and its planted fault (uneven node padding) in signoff/wr_core.toml. Its four rings sit in the quadrants of a square, each a column of five tiles, with every link and node padded to the longest of its kind. The script draws ring stages from 1.02 to 1.60 um (pull-down) by 2.90 to 4.80 um (pull-up) and the link drivers' sizes of the next resizing with no DRC error and an LVS match. The drawn core is not yet simulated in the IP's benches, and the pending row core_in_benches holds this. Its wiring puts 13 to 15 fF on each ring node and 8 to 11 fF on each link driver's output. Bench steady on its extraction ran at 244.1 MHz at tt with a spacing error of 0.605 LSB, and too slowly at ss_hot for its window. A ring stage 1.6 times wider meets the frequency row on the extraction (326.6 MHz at tt, 267.6 MHz at ss_hot) but draws 6.57 mW at tt, and the layout's coupling leaves its ring offsets near 0.18 LSB. The wire must come down, with every link of a kind coupled alike, before the ring is resized for it. runs/core_wire.md records these runs, and Design failures, section 5, the layouts tried.
 
-Each block's shortest bench was also run at seven crossed corners (skewed process at both temperature ends, fast and hot at the low supply, and the poly resistors against the transistors), and no row failed there (runs/crossed_corners.md). @CROSSED The phase model, the jitter estimate, the logic bench, the reset test, the OpenROAD flow and the sampling skew are not built yet, so their rows are open too.
+Each block's shortest bench was also run at seven crossed corners (skewed process at both temperature ends, fast and hot at the low supply, and the poly resistors against the transistors). With the tap cell as built, bench steady misses the spacing row at sf, -40 C (0.289 LSB against 0.25), which stands in signoff/pending as crossed_sf_cold, and every other crossed run is within its limits (runs/crossed_corners.md). The phase model, the jitter estimate, the logic bench, the reset test, the OpenROAD flow and the sampling skew are not built yet, so their rows are open too.
 
 The test read from SO in bench supply_step runs WINDOW = 2 with REF_CLK at 50 MHz and TCK at 200 MHz. Input power at tt is 5.72 mW, 0.12 mW over the 5.6 mW design budget, and runs/mismatch.md gives the share of each block. The benches feed the supplies through 1 nH and 0.2 ohm, with a 30 ohm loss resistor across each inductor.
 

@@ -67,3 +67,22 @@ The longest run is supply_step, over the 30-minute run budget on this loaded mac
 ## 7. Commit b4b90d1
 
 `.ci/run` ran on a clean clone with an empty HOME (and the machine's PATH, PDK_ROOT, PDK, FLOW_HOME and PYTHON_EXE), on this project's 8-core machine, from 03:44 (UTC, 2026-12-21). For its last seven minutes two scratch runs of bench steady shared the machine. The spec check of signoff/wiggle_ring.toml took 3691 s and failed row test_mode: bench supply_step read test_ok 0 at ss_hot and ss_cold (period deviation 1.18 and 1.61%), because the resized tap cell left the taps high for more than half the period (Design failures, section 1, entry 11). Row spacing_mismatch was met. The run was stopped at 04:48, during its faults check, to run the mended commit, so it has no verdict and no faults or signoff/wr_core.toml figures. Its supply_step runs started 18 minutes into the spec check and took about 36 to 45 minutes, the longest runs, over the 30-minute run budget.
+
+## 8. Commit ade5add
+
+`.ci/run` ran on a clean clone with an empty HOME (and the machine's PATH, PDK_ROOT, PDK, FLOW_HOME and PYTHON_EXE), on this project's 8-core machine, from 04:48 (UTC, 2026-12-21). From 05:52 to 06:10 seven scratch runs of bench steady at the crossed corners shared the machine with its supply_step and powerup runs, so the times below are long. @VERDICT The spec check of signoff/wiggle_ring.toml took 5068 s and ended OPEN, with every failing row on the pending list. The commits after ade5add change documents and the pending list only (a crossed-corner entry under a key of the project's own, which signoff does not judge).
+
+The wall time of each bench's runs, taken from each run's deck and log times, is given in the following table.
+
+| Configuration | Bench | Runs | CPU minutes | Longest run (min) |
+|---|---|---|---|---|
+| wiggle_ring | steady (4 corners and 20 samples) | 24 | 117 | 6.7 |
+| wiggle_ring | lock_inphase | 4 | 28 | 8.1 |
+| wiggle_ring | lock_reversed | 4 | 29 | 8.0 |
+| wiggle_ring | lock_random | 4 | 31 | 8.6 |
+| wiggle_ring | powerup | 4 | 110 | 29.9 |
+| wiggle_ring | regulator_loop | 4 | 27 | 7.3 |
+| wiggle_ring | supply_step | 4 | 217 | 60.9 |
+@CORE
+
+The longest run is supply_step at ff_cold, 60.9 minutes on the shared machine and 36 to 45 minutes in the run of section 7, over the 30-minute run budget. Its runs started 23 minutes into the spec check, after the steady and lock runs. The whole `.ci/run` took @TOTAL, over the plan's 65 minutes.
