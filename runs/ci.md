@@ -70,7 +70,7 @@ The longest run is supply_step, over the 30-minute run budget on this loaded mac
 
 ## 8. Commit ade5add
 
-`.ci/run` ran on a clean clone with an empty HOME (and the machine's PATH, PDK_ROOT, PDK, FLOW_HOME and PYTHON_EXE), on this project's 8-core machine, from 04:48 (UTC, 2026-12-21). From 05:52 to 06:10 seven scratch runs of bench steady at the crossed corners shared the machine with its supply_step and powerup runs, so the times below are long. @VERDICT The spec check of signoff/wiggle_ring.toml took 5068 s and ended OPEN, with every failing row on the pending list. The commits after ade5add change documents and the pending list only (a crossed-corner entry under a key of the project's own, which signoff does not judge).
+`.ci/run` ran on a clean clone with an empty HOME (and the machine's PATH, PDK_ROOT, PDK, FLOW_HOME and PYTHON_EXE), on this project's 8-core machine, from 04:48 (UTC, 2026-12-21). From 05:52 to 06:10 seven scratch runs of bench steady at the crossed corners shared the machine with its supply_step and powerup runs, so the times below are long. It ended with exit code 0: signoff/wiggle_ring.toml SIGNOFF OPEN, its faults check caught the planted fault (433 s), and signoff/wr_core.toml SIGNOFF PASS (DRC, LVS, PEX, the core row at four corners in 194 s and the layout fault). The spec check of signoff/wiggle_ring.toml took 5068 s and ended OPEN, with every failing row on the pending list. The commits after ade5add change documents and the pending list only (a crossed-corner entry under a key of the project's own, which signoff does not judge).
 
 The wall time of each bench's runs, taken from each run's deck and log times, is given in the following table.
 
@@ -83,6 +83,6 @@ The wall time of each bench's runs, taken from each run's deck and log times, is
 | wiggle_ring | powerup | 4 | 110 | 29.9 |
 | wiggle_ring | regulator_loop | 4 | 27 | 7.3 |
 | wiggle_ring | supply_step | 4 | 217 | 60.9 |
-@CORE
+| wr_core | core, with its fault | 8 | not taken | about 3 |
 
-The longest run is supply_step at ff_cold, 60.9 minutes on the shared machine and 36 to 45 minutes in the run of section 7, over the 30-minute run budget. Its runs started 23 minutes into the spec check, after the steady and lock runs. The whole `.ci/run` took @TOTAL, over the plan's 65 minutes.
+The longest run is supply_step at ff_cold, 60.9 minutes on the shared machine and 36 to 45 minutes in the run of section 7, over the 30-minute run budget. Its runs started 23 minutes into the spec check, after the steady and lock runs. The whole `.ci/run` took 5934 s (99 minutes) on the shared machine, over the plan's 65 minutes.
