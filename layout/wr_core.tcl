@@ -158,6 +158,8 @@ set chain_y [expr {round(($wn_max + 0.89) * 100) / 100.0}]
 set jog_y   [expr {$chain_y + 0.46}]
 set vring_y [expr {$pfet_y + 0.5 + $wp_max + 0.55}]
 set node_y  $chain_y
+set out_y   [expr {$node_y + 0.9}]
+set pin_y   [expr {$node_y - 1.64}]
 
 # columns of the tile; a wider gap left of the stage holds the node's stack
 set x 1.2
@@ -306,25 +308,10 @@ proc draw_tile {cell subckt_main subckt_skip flip} {
     hline metal2 0 $::tile_width $vss_y 0.40
     hline metal2 0 $::tile_width $vring_y 0.40
 
-    # pins: stage output and the two driver outputs
-    # The main driver leaves in metal3 below the node's row. A flipped tile
-    # has the main driver on the right and sends its skip driver left in
-    # metal2, so the skip rows of the two columns never meet in the channel.
-    set out_y [expr {$node_y + 0.9}]
-    via2_at $stage_drain $out_y
-    set main_x [dict get $driver main]
-    set skip_x [dict get $driver skip]
-    set main_y [expr {$node_y - 1.64}]
-    via2_at $main_x $main_y
-    if {$flip} {
-        set skip_pin [list $skip_x $out_y metal2]
-    } else {
-        set skip_y [expr {$node_y + 1.8}]
-        via2_at $skip_x $skip_y
-        set skip_pin [list $skip_x $skip_y metal3]
-    }
-    return [dict create node [list $stack_x $node_y] stage [list $stage_drain $out_y] \
-        main [list $main_x $main_y metal3] skip $skip_pin]
+    # pins in metal3: stage output above the node, driver outputs below it
+    via2_at $stage_drain $::out_y
+    foreach side {main skip} { via2_at [dict get $driver $side] $::pin_y }
+    return [dict create node $stack_x stage $stage_drain main [dict get $driver main] skip [dict get $driver skip]]
 }
 
 # ------------------------------------------------------------------------------
@@ -367,44 +354,64 @@ proc draw_dummy {cell} {
     return $width
 }
 
+
 # ------------------------------------------------------------------------------
-# Floorplan: ring 0 top left, 1 top right, 2 bottom right, 3 bottom left, each
-# a column of five tiles placed by translation, so node k sits at the same
-# place in every ring. Every tile row has a dummy column at each end. The
-# columns are folded (nodes 0 4 1 3 2 from the top), so every stage wire spans
-# at most two slots. Rings 1 and 2 use the flipped tile, whose main driver
-# faces the right.
+# Floorplan: ring r in column r, its five tiles folded (nodes 0 4 1 3 2 from
+# the top), so every stage wire spans one or two rows. Under each tile row a
+# band of horizontal resistors holds the links into that row's nodes, each
+# with its far head under its node's stack. At the column pitch a main
+# resistor reaches from its driver to the next column's node and a skip
+# resistor two columns on, so those links need little wire. Rings 2 and 3 use
+# the flipped tile, whose skip driver faces the left.
 # ------------------------------------------------------------------------------
 set fold {0 4 1 3 2}
 set dummy_width [draw_dummy dummy]
 foreach ring {0 1 2 3} main {wr_core_invert wr_core_invert wr_core_invert wr_core_follow} \
-        skip {wr_core_follow wr_core_follow wr_core_invert wr_core_invert} flip {0 1 1 0} {
-    dict set tile_pins tile$ring [draw_tile tile$ring $main $skip $flip]
+        skip {wr_core_follow wr_core_follow wr_core_invert wr_core_invert} flip {0 0 1 1} {
+    dict set tile_pins $ring [draw_tile tile$ring $main $skip $flip]
 }
-set tile_cells {tile0 tile1 tile2 tile3}
 
-set pitch [expr {ceil(($vring_y - $vss_y + 0.55) * 10) / 10.0}]
-set vss_x   [expr {-$dummy_width - 0.6}]
-set vring_x [expr {$tile_width + $dummy_width + 0.6}]
-set step_y [expr {5 * $pitch}]
-set corner {0 {0 0} 1 {1 0} 2 {1 -1} 3 {0 -1}}
+set column_pitch 22.0
+set lane_pitch   1.27
+set head_length  2.08
+set lane_top     [expr {$vss_y - 0.85}]
+set arrive_y     [expr {$node_y - 0.9}]
+# stage wire tracks by source stage, wires that share rows kept apart
+set track_x      {0 9.3 1 10.4 2 1.9 3 2.6 4 1.9}
+set vss_x        [expr {-$dummy_width - 0.8}]
+set vring_x      [expr {3 * $column_pitch + 19.6}]
+
 proc node_of {net} {
     regexp {n(\d)_(\d)} $net -> ring stage
     return [list $ring $stage]
 }
-proc tile_y {ring stage} {
-    lassign [dict get $::corner $ring] column row
-    return [expr {$row * $::step_y - [lsearch $::fold $stage] * $::pitch}]
+proc column_x {ring}       { return [expr {$ring * $::column_pitch}] }
+proc row_y {stage}         { return [expr {-[lsearch $::fold $stage] * $::row_pitch}] }
+proc lane_y {stage lane}   { return [expr {[row_y $stage] + $::lane_top - $lane * $::lane_pitch}] }
+proc node_x {ring}         { return [expr {[column_x $ring] + [dict get $::tile_pins $ring node]}] }
+
+# A wire between two rows is lengthened past the end nearer the array's top
+# or bottom, so that its padding runs beside as few other tracks as it can.
+proc outward {stage next} {
+    set upper [expr {min([lsearch $::fold $stage], [lsearch $::fold $next])}]
+    set lower [expr {max([lsearch $::fold $stage], [lsearch $::fold $next])}]
+    return [expr {$upper <= 4 - $lower ? 1 : -1}]
+}
+
+# the end of a vertical run from y0 to y1 with its padding added
+proc padded_end {y0 y1 direction extra} {
+    if {($y1 - $y0) * $direction >= 0} {
+        return [list $y0 [expr {$y1 + $direction * $extra}]]
+    }
+    return [list [expr {$y0 + $direction * $extra}] $y1]
 }
 
 # ------------------------------------------------------------------------------
-# Resistor lanes. Every resistor stands upright in a lane next to the column
-# of its far node, with its far head level with that node's stack and its
-# body running toward the driver. Links between the columns use the channel
-# between them, and the links within a column (1 to 2, 3 to 0) lanes outside
-# it. Lanes are filled nearest the column first.
+# Links. Classes: main (rings 0 to 2), closing (ring 3 to ring 0), skip (rings
+# 0 and 1) and back (rings 2 and 3 into rings 0 and 1, one stage over). A
+# resistor's far head lies under its node's stack, so its driver head falls
+# where the resistor's length puts it.
 # ------------------------------------------------------------------------------
-set lane_pitch 1.27
 set links {}
 dict for {name instance} $instances {
     set prefix [string range $name 0 1]
@@ -412,367 +419,251 @@ dict for {name instance} $instances {
     lassign [dict get $instance nodes] source target
     lassign [node_of $source] ring stage
     lassign [node_of $target] far_ring far_stage
-    set kind [expr {$prefix eq "xm" ? "main" : "skip"}]
-    set pin [dict get $tile_pins tile$ring $kind]
-    set pin_y [expr {[tile_y $ring $stage] + [lindex $pin 1]}]
-    set node_y_abs [expr {[tile_y $far_ring $far_stage] + $node_y}]
-    # a link within a column (1 to 2, 3 to 0) uses the column's outer lanes
-    set column [lindex [dict get $corner $far_ring] 0]
-    set side [expr {$column == [lindex [dict get $corner $ring] 0] ? "outer$column" : "inner$column"}]
-
-    # body toward the driver; a link within a row turns toward the middle
-    if {abs($pin_y - $node_y_abs) < $pitch / 2.0} {
-        set direction [expr {[lindex [dict get $corner $ring] 1] == 0 ? -1 : 1}]
+    if {$prefix eq "xm"} {
+        set side main
+        set class [expr {$ring == 3 ? "closing" : "main"}]
     } else {
-        set direction [expr {$pin_y > $node_y_abs ? 1 : -1}]
+        set side skip
+        set class [expr {$ring >= 2 ? "back" : "skip"}]
     }
-    set span [expr {[link_length $name] + 2.0}]
-    set head_y [expr {$node_y_abs + $direction * $span}]
-    set low  [expr {min($node_y_abs, $head_y, $pin_y) - $head_inset - 0.8}]
-    set high [expr {max($node_y_abs, $head_y, $pin_y) + $head_inset + 0.8}]
-    lappend links [dict create name $name ring $ring stage $stage target $target side $side \
-        pin $pin pin_y $pin_y far_y $node_y_abs head_y $head_y length [link_length $name] \
-        low $low high $high \
-        marker [list [expr {min($node_y_abs, $head_y) - $head_inset - 0.2}] [expr {max($node_y_abs, $head_y) + $head_inset + 0.2}]]]
-    dict set spill $name 0
+    set length [link_length $name]
+    set poly [expr {$length + 2 * $head_length}]
+    set far_x [node_x $far_ring]
+    if {$far_ring > $ring} {
+        set left [expr {$far_x + $head_inset - $poly}]
+        set head_x [expr {$left + $head_inset}]
+    } else {
+        set left [expr {$far_x - $head_inset}]
+        set head_x [expr {$left + $poly - $head_inset}]
+    }
+    lappend links [dict create name $name ring $ring stage $stage side $side class $class \
+        target $target far_stage $far_stage length $length poly $poly left $left far_x $far_x head_x $head_x]
 }
 
-# A lane also holds any metal4 that pads its link past the driver row (the
-# spill, see Padding), so the spill widens the link's span in the lane.
-proc span_of {link} {
-    set low  [dict get $link low]
-    set high [dict get $link high]
-    set extra [dict get $::spill [dict get $link name]]
-    if {$extra > 0} {
-        set pin_y [dict get $link pin_y]
-        if {$pin_y >= [dict get $link head_y]} {
-            set high [expr {max($high, $pin_y + $extra + 0.8)}]
-        } else {
-            set low [expr {min($low, $pin_y - $extra - 0.8)}]
-        }
-    }
-    return [list $low $high]
-}
-
-# Lanes of each side, first fit from the lowest link up. The rpm markers of
-# neighbouring lanes abut, so where two resistors overlap they must overlap
-# by a marker width at least, and otherwise keep the marker spacing.
-proc fits {link lanes lane} {
-    lassign [dict get $link marker] bottom top
-    lassign [span_of $link] low high
+# Lanes: the fewest that hold a row's resistors, found by trying every
+# placement. The rpm markers of neighbouring lanes abut, so where two
+# resistors overlap they must overlap by a marker width at least, and
+# otherwise keep the marker spacing.
+proc fits {span lanes lane} {
+    lassign $span low high
     foreach used [lindex $lanes $lane] {
-        if {$low < [lindex $used 1] && [lindex $used 0] < $high} { return 0 }
+        if {$low < [lindex $used 1] + 0.84 && [lindex $used 0] < $high + 0.84} { return 0 }
     }
     foreach neighbour [list [expr {$lane - 1}] [expr {$lane + 1}]] {
         if {$neighbour < 0} continue
         foreach used [lindex $lanes $neighbour] {
-            set overlap [expr {min($top, [lindex $used 3]) - max($bottom, [lindex $used 2])}]
+            set overlap [expr {min($high, [lindex $used 1]) - max($low, [lindex $used 0])}]
             if {$overlap > -0.84 && $overlap < 1.27} { return 0 }
         }
     }
     return 1
 }
 
-# Neighbouring lanes are as far apart as the resistors' rpm marker is wide,
-# so that the markers abut without slivers. Outer lanes are twice as far
-# apart, because their long routes to the driver run side by side.
-proc assign_lanes {} {
-    global links lane_of lane_count lane_left step_x
-    set order [lsort -command {apply {{a b} {expr {[lindex $a 0] < [lindex $b 0] ? -1 : 1}}}} \
-        [lmap link $links { list [lindex [span_of $link] 0] $link }]]
-    set lane_of [dict create]
-    foreach side {inner0 inner1 outer0 outer1} {
-        set lanes {}
-        foreach item $order {
-            set link [lindex $item 1]
-            if {[dict get $link side] != $side} continue
-            set lane 0
-            while {![fits $link $lanes $lane]} { incr lane }
-            while {[llength $lanes] <= $lane} { lappend lanes {} }
-            lset lanes $lane [concat [lindex $lanes $lane] [list [concat [span_of $link] [dict get $link marker]]]]
-            dict set lane_of [dict get $link name] $lane
+# Every placement in the fewest lanes is tried, and the one kept gives the
+# links of one class the same lane where it can, then keeps the lanes shallow.
+proc place_lanes {spans classes lanes count placed} {
+    global best best_score
+    if {[llength $placed] == [llength $spans]} {
+        set score 0
+        foreach class [lsort -unique $classes] {
+            set used [lmap lane $placed own $classes { if {$own ne $class} continue; set lane }]
+            set score [expr {$score + 10 * ([tcl::mathfunc::max {*}$used] - [tcl::mathfunc::min {*}$used])}]
         }
-        dict set lane_count $side [llength $lanes]
+        foreach lane $placed { incr score $lane }
+        if {$best eq "" || $score < $best_score} { set best $placed; set best_score $score }
+        return
     }
-    set step_x [expr {$lane_left + ([dict get $lane_count inner0] + [dict get $lane_count inner1]) * $::lane_pitch + 1.15 - $::vss_x}]
-}
-set lane_left [expr {$vring_x + 1.15}]
-proc lane_x {side lane} {
-    switch -- $side {
-        inner0 { return [expr {$::lane_left + $lane * $::lane_pitch}] }
-        inner1 { return [expr {$::step_x + $::vss_x - 1.15 - $lane * $::lane_pitch}] }
-        outer0 { return [expr {$::vss_x - 1.15 - $lane * 2 * $::lane_pitch}] }
-        outer1 { return [expr {$::step_x + $::vring_x + 1.15 + $lane * 2 * $::lane_pitch}] }
+    set span [lindex $spans [llength $placed]]
+    for {set lane 0} {$lane < $count} {incr lane} {
+        while {[llength $lanes] <= $lane} { lappend lanes {} }
+        if {![fits $span $lanes $lane]} continue
+        set trial $lanes
+        lset trial $lane [concat [lindex $trial $lane] [list $span]]
+        place_lanes $spans $classes $trial $count [concat $placed $lane]
     }
 }
 
-# pin of a node's tile in top coordinates
-proc pin_of {node kind} {
-    lassign [node_of $node] ring stage
-    set x0 [expr {[lindex [dict get $::corner $ring] 0] * $::step_x}]
-    set y0 [tile_y $ring $stage]
-    lassign [dict get $::tile_pins tile$ring $kind] x y layer
-    return [list [expr {$x0 + $x}] [expr {$y0 + $y}] $layer]
-}
-
-# ------------------------------------------------------------------------------
-# Padding. Every driver row is lengthened so that every link of its class
-# (main and closing, skip, skip into the next stage) has the same metal, and
-# every node's row so that every node has the same. A main row is padded
-# outward from the column, a skip row on into the channel up to the far
-# column. What a skip row can't take there is spilled as metal4 along its
-# lane past the driver row, and the lanes are laid out again with the spill
-# reserved until every spill fits.
-# ------------------------------------------------------------------------------
-proc skip_limit {column} {
-    return [expr {$column == 0 ? $::step_x - 0.3 : $::tile_width + 0.3}]
-}
-
-proc plan_links {} {
-    global links corner lane_of geometry reach
-    set geometry {}
-    set reach {main 0 skip 0 shifted 0}
+set lane_count 0
+foreach stage {0 1 2 3 4} {
+    set names {}
+    set spans {}
+    set classes {}
     foreach link $links {
-        dict with link {
-            set kind [expr {[string index $name 1] eq "m" ? "main" : "skip"}]
-            set x [lane_x $side [dict get $lane_of $name]]
-            lassign [pin_of n${ring}_$stage $kind] px py layer
-            lassign [pin_of $target node] nx ny
-            set drive [expr {abs($px - $x) + abs($pin_y - $head_y)}]
-            set column [lindex [dict get $corner $ring] 0]
-            # skip links into the next stage form a class of their own
-            set class [expr {$kind eq "skip" && $ring >= 2 ? "shifted" : $kind}]
-            dict set reach $class [expr {max([dict get $reach $class], $drive)}]
-            lappend geometry [list $link $kind $class $x $px $layer $nx $drive $column]
-        }
+        if {[dict get $link far_stage] != $stage} continue
+        set low [expr {[dict get $link left] - 0.2}]
+        lappend names [dict get $link name]
+        lappend classes [dict get $link class]
+        lappend spans [list $low [expr {$low + [dict get $link poly] + 0.4}]]
     }
-
-    set needed [dict create]
-    foreach item $geometry {
-        lassign $item link kind class x px layer nx drive column
-        if {$kind ne "skip"} continue
-        set extra [expr {[dict get $reach $class] - $drive}]
-        set outward [expr {$column == 0 ? -1 : 1}]
-        set room [expr {max(0.0, -$outward * ([skip_limit $column] - $x))}]
-        dict set needed [dict get $link name] [expr {max(0.0, $extra - $room)}]
-    }
-    return $needed
+    set best ""
+    for {set count 1} {$best eq ""} {incr count} { place_lanes $spans $classes {} $count {} }
+    foreach name $names lane $best { dict set lane_of $name $lane }
+    set lane_count [expr {max($lane_count, [tcl::mathfunc::max {*}$best] + 1)}]
 }
-
-set settled 0
-for {set pass 0} {$pass < 10 && !$settled} {incr pass} {
-    assign_lanes
-    set settled 1
-    dict for {name wanted} [plan_links] {
-        if {$wanted > [dict get $spill $name] + 1e-6} {
-            # round up, so that a slightly longer spill next pass still fits
-            dict set spill $name [expr {ceil($wanted + 0.5)}]
-            set settled 0
-        }
-    }
-}
-if {!$settled} { error "lane spill did not settle" }
-
-# node rows: the metal on each side of the stack, and the longest total
-foreach item $geometry {
-    lassign $item link kind class x px layer nx
-    dict lappend node_rows [dict get $link target] [list $x $nx]
-}
-dict for {node rows} $node_rows {
-    lassign [pin_of $node node] nx
-    set left 0
-    set right 0
-    foreach row $rows {
-        lassign $row x
-        if {$x < $nx} { set left [expr {max($left, $nx - $x)}] } else { set right [expr {max($right, $x - $nx)}] }
-    }
-    dict set node_metal $node [list $left $right]
-}
-set node_reach 0
-dict for {node metal} $node_metal {
-    set node_reach [expr {max($node_reach, [lindex $metal 0] + [lindex $metal 1])}]
-}
+set band_bottom [expr {$lane_top - ($lane_count - 1) * $lane_pitch - 0.635}]
+set row_pitch [expr {ceil(($vring_y + 0.8 - $band_bottom) * 10) / 10.0}]
+puts [format "note: %d resistor lanes, row pitch %.2f um" $lane_count $row_pitch]
 
 # ------------------------------------------------------------------------------
-# Tiles, placed by translation
+# Tiles with a dummy column each side, rails and supply straps
 # ------------------------------------------------------------------------------
 load wr_core
 foreach ring {0 1 2 3} {
-    lassign [dict get $corner $ring] column row
-    set x0 [expr {$column * $step_x}]
-    set y0 [expr {$row * $step_y}]
-    dict set ring_origin $ring [list $x0 $y0]
+    set x0 [column_x $ring]
     foreach stage {0 1 2 3 4} {
-        set y [tile_y $ring $stage]
-        foreach cell [list [lindex $tile_cells $ring] dummy dummy] x [list $x0 [expr {$x0 - $dummy_width}] [expr {$x0 + $tile_width}]] {
+        set y [row_y $stage]
+        foreach cell [list tile$ring dummy dummy] x [list $x0 [expr {$x0 - $dummy_width}] [expr {$x0 + $tile_width}]] {
             getcell $cell child 0 0 parent [um $x] [um $y]
             select clear
         }
+    }
+}
 
-        # rails out to the column's supply straps
-        hline metal2 [expr {$x0 + $vss_x - 0.25}] $x0 [expr {$y + $vss_y}] 0.40
-        hline metal2 $x0 [expr {$x0 + $vring_x + 0.25}] [expr {$y + $vring_y}] 0.40
-        via1_at [expr {$x0 + $vss_x}] [expr {$y + $vss_y}]
-        via1_at [expr {$x0 + $vring_x}] [expr {$y + $vring_y}]
+foreach stage $fold {
+    set y [row_y $stage]
+    hline metal2 [expr {$vss_x - 0.25}] [expr {$vring_x + 0.25}] [expr {$y + $vss_y}] 0.40
+    hline metal2 [expr {$vss_x - 0.25}] [expr {$vring_x + 0.25}] [expr {$y + $vring_y}] 0.40
+    via1_at $vss_x [expr {$y + $vss_y}]
+    via1_at $vring_x [expr {$y + $vring_y}]
+}
+set top    [expr {[row_y [lindex $fold 0]] + $vring_y}]
+set bottom [expr {[row_y [lindex $fold end]] + $vss_y}]
+vline metal1 $vss_x $bottom [expr {[row_y [lindex $fold 0]] + $vss_y + 0.2}] 0.5
+vline metal1 $vring_x [expr {[row_y [lindex $fold end]] + $vring_y - 0.2}] $top 0.5
+
+# ------------------------------------------------------------------------------
+# Resistors, lying along x with their poly centred on the lane
+# ------------------------------------------------------------------------------
+proc resistor {name left y length} {
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 $name guard 0 l $length
+    select cell $name
+    rotate 90
+    move to [um $left] [um [expr {$y - 0.345}]]
+    select clear
+}
+
+# from metal4 down to a resistor head's metal1
+proc head_stack {x y} {
+    via1_at $x $y
+    via2_at $x $y
+    via3_at $x $y
+}
+
+set count 0
+foreach link $links {
+    dict with link {
+        resistor R$count $left [lane_y $far_stage [dict get $lane_of $name]] $length
+        incr count
+        dict lappend far_lanes $target [dict get $lane_of $name]
     }
 }
 
 # ------------------------------------------------------------------------------
-# Links: far head into the node's metal3 row, driver row to the lane and
-# metal4 along the lane to the driver head
+# Node stubs: metal4 from the node's stack straight down to its far heads,
+# every stub as deep as the deepest, so that every node carries the same
 # ------------------------------------------------------------------------------
-# rows across the lanes, kept to place the driver heads' vias clear of them
-set rows {}
-proc row {net layer x0 x1 y} {
-    hline $layer $x0 $x1 $y $::track_width
-    lappend ::rows [list $net $layer [expr {min($x0, $x1)}] [expr {max($x0, $x1)}] $y]
+set stub_lane 0
+dict for {node lanes} $far_lanes {
+    foreach lane $lanes { set stub_lane [expr {max($stub_lane, $lane)}] }
+}
+dict for {node lanes} $far_lanes {
+    lassign [node_of $node] ring stage
+    set x [node_x $ring]
+    set y [expr {[row_y $stage] + $node_y}]
+    via3_at $x $y
+    vline metal4 $x [lane_y $stage $stub_lane] $y $track_width
+    foreach lane $lanes { head_stack $x [lane_y $stage $lane] }
 }
 
-set resistor_count 0
-foreach item $geometry {
-    lassign $item link kind class x px layer nx drive column
+# ------------------------------------------------------------------------------
+# Driver wires. A link within its row runs in metal3 along the pin row to its
+# driver head and drops to it in metal4. A link into the next stage's row
+# climbs in metal4 on a track of its source stage, beside its column (back
+# links) or right of the array (closing links), and comes back in metal3 to
+# its head, a back link beside the target tile and a closing link under its
+# band, clear of the nodes. Every wire of a class is as long as the longest,
+# a row wire lengthened away from its head and a climb past one end.
+# ------------------------------------------------------------------------------
+set reach {}
+foreach link $links {
     dict with link {
-        set base [expr {min($far_y, $head_y) - $head_inset}]
-        device R$resistor_count sky130_fd_pr__res_high_po_0p69 [expr {$x - 0.345}] $base l $length
-        incr resistor_count
-
-        stack $x $far_y metal3
-        row $target metal3 $x $nx $far_y
-
-        via3_at $x $pin_y
-        if {$layer eq "metal2"} { via2_at $x $pin_y }
-        set extra [expr {[dict get $reach $class] - $drive}]
-        set outward [expr {$column == 0 ? -1 : 1}]
-        set tail 0
-        if {$kind eq "main"} {
-            set ends [expr {$outward < 0 ? min($px, $x) - $extra : max($px, $x) + $extra}]
-            row $name $layer $px $x $pin_y
-            row $name $layer [expr {$outward < 0 ? min($px, $x) : max($px, $x)}] $ends $pin_y
-        } else {
-            set limit [skip_limit $column]
-            set end [expr {$x - $outward * $extra}]
-            if {($end - $limit) * $outward < 0} {
-                set tail [expr {abs($end - $limit)}]
-                set end $limit
-                puts [format "note: %s padded %.2f um in metal4 along its lane" $name $tail]
-                if {$tail > [dict get $spill $name]} { error "spill of $name longer than its lane keeps" }
+        set pad_x [expr {[column_x $ring] + [dict get $tile_pins $ring $side]}]
+        set pad_y [expr {[row_y $stage] + $pin_y}]
+        set head_y [lane_y $far_stage [dict get $lane_of $name]]
+        switch -- $class {
+            main - skip {
+                set climb_x $head_x
+                set end_y $pad_y
             }
-            row $name $layer $px $end $pin_y
+            back {
+                set climb_x [expr {[column_x $ring] - 0.9 - 1.2 * $stage}]
+                set end_y [expr {[row_y $far_stage] + $arrive_y}]
+            }
+            closing {
+                set climb_x [expr {[column_x $ring] + 13.4 + 1.2 * $stage}]
+                set end_y [expr {[row_y $far_stage] + $band_bottom - 0.35}]
+            }
         }
-        dict set tails $name $tail
+        set total [expr {abs($climb_x - $pad_x) + abs($end_y - $pad_y) + abs($head_x - $climb_x) + abs($end_y - $head_y)}]
+        dict set routes $name [list $class $pad_x $pad_y $climb_x $end_y $head_x $head_y $total]
+        if {![dict exists $reach $class] || $total > [dict get $reach $class]} { dict set reach $class $total }
     }
 }
 
-# node rows lengthened outward from the stack
-dict for {node metal} $node_metal {
-    lassign [pin_of $node node] nx ny
-    lassign [node_of $node] ring
-    set outward [expr {[lindex [dict get $corner $ring] 0] == 0 ? -1 : 1}]
-    set have [lindex $metal [expr {$outward < 0 ? 0 : 1}]]
-    set extra [expr {$node_reach - [lindex $metal 0] - [lindex $metal 1]}]
-    row $node metal3 $nx [expr {$nx + $outward * ($have + $extra)}] $ny
-}
-
-# ------------------------------------------------------------------------------
-# Driver heads. A head's via stack goes where its metal2 and metal3 pads keep
-# their spacing from every other net's row across the lane. Where the head
-# itself is too close to a row, the stack moves along the lane, first toward
-# the driver row, and metal1 joins it to the head.
-# ------------------------------------------------------------------------------
-proc clear_of_rows {net x y} {
-    foreach row $::rows {
-        lassign $row other layer x0 x1 row_y
-        if {$other eq $net} continue
-        # pad half width, track half width and spacing
-        set keep [expr {$layer eq "metal3" ? 0.25 + 0.15 + 0.30 : 0.19 + 0.15 + 0.14}]
-        if {$x > $x0 - $keep && $x < $x1 + $keep && abs($y - $row_y) < $keep - 1e-6} { return 0 }
+dict for {name route} $routes {
+    lassign $route class pad_x pad_y climb_x end_y head_x head_y total
+    set extra [expr {[dict get $reach $class] - $total}]
+    if {$class in {main skip}} {
+        set away [expr {$head_x > $pad_x ? -1 : 1}]
+        hline metal3 [expr {$pad_x + $away * $extra}] $head_x $pad_y $track_width
+    } else {
+        lassign [node_of [dict get $::instances $name nodes]] ring stage
+        hline metal3 $pad_x $climb_x $pad_y $track_width
+        via3_at $climb_x $pad_y
+        vline metal4 $climb_x {*}[padded_end $pad_y $end_y [outward $stage [expr {($stage + 1) % 5}]] $extra] $track_width
+        via3_at $climb_x $end_y
+        hline metal3 $climb_x $head_x $end_y $track_width
     }
-    return 1
+    via3_at $head_x $end_y
+    vline metal4 $head_x $head_y $end_y $track_width
+    head_stack $head_x $head_y
 }
-
-proc head_stack_y {net x head_y pin_y} {
-    set toward [expr {$pin_y >= $head_y ? 1 : -1}]
-    set room [expr {min(abs($pin_y - $head_y), 4.0)}]
-    for {set step 0} {$step * 0.05 <= $room} {incr step} {
-        set y [expr {$head_y + $toward * $step * 0.05}]
-        if {[clear_of_rows $net $x $y]} { return $y }
-    }
-    # away from the driver row the lane is kept free for 1.88 um past the head
-    for {set step 1} {$step * 0.05 <= 1.2} {incr step} {
-        set y [expr {$head_y - $toward * $step * 0.05}]
-        if {[clear_of_rows $net $x $y]} { return $y }
-    }
-    error "no clear place for the driver head of $net"
-}
-
-foreach item $geometry {
-    lassign $item link kind class x
-    dict with link {
-        set y [head_stack_y $name $x $head_y $pin_y]
-        if {$y != $head_y} {
-            vline metal1 $x $head_y $y 0.26
-            set way [expr {($y - $head_y) * ($pin_y - $head_y) > 0 ? "toward" : "away from"}]
-            puts [format "note: driver head of %s moved %.2f um %s its row" $name [expr {abs($y - $head_y)}] $way]
-        }
-        stack $x $y metal4
-
-        # the lane's metal4, with any spill past the driver row
-        set toward [expr {$pin_y >= $head_y ? 1 : -1}]
-        vline metal4 $x $y [expr {$pin_y + $toward * [dict get $tails $name]}] $track_width
-    }
+dict for {class length} $reach {
+    puts [format "note: %s driver wires %.2f um" $class $length]
 }
 
 # ------------------------------------------------------------------------------
-# Supplies: a metal1 strap down each side of both columns, joined in metal2
-# above the top and below the bottom
-# ------------------------------------------------------------------------------
-set top    [expr {$vring_y + 1.0}]
-set bottom [expr {-$step_y - 4 * $pitch + $vss_y - 1.0}]
-foreach column {0 1} {
-    set x0 [expr {$column * $step_x}]
-    vline metal1 [expr {$x0 + $vss_x}] $bottom [expr {$vss_y + 0.2}] 0.5
-    vline metal1 [expr {$x0 + $vring_x}] [expr {$bottom + 1.0 - $pitch + $vring_y}] $top 0.5
-    via1_at [expr {$x0 + $vss_x}] $bottom
-    via1_at [expr {$x0 + $vring_x}] $top
-}
-hline metal2 $vss_x [expr {$step_x + $vss_x}] $bottom 0.5
-hline metal2 $vring_x [expr {$step_x + $vring_x}] $top 0.5
-
-# ------------------------------------------------------------------------------
-# Stage wires: metal3 from the stage output to a metal4 track of the wire's
+# Stage wires: metal3 from the stage output to a metal4 track of the stage's
 # own, along it to the next node's row and back in metal3 to its stack. Every
-# track is as long as the longest, and the tracks are spread over the tile.
+# wire is as long as the longest, its track lengthened past the node.
 # ------------------------------------------------------------------------------
-set track_x {2.4 8.4 4.4 10.4 12.3}
 set stage_reach 0
-foreach stage {0 1 2 3 4} {
-    lassign [pin_of n0_$stage stage] ax ay
-    lassign [pin_of n0_[expr {($stage + 1) % 5}] node] bx by
-    set stage_reach [expr {max($stage_reach, abs($ay - $by))}]
-}
-foreach ring {0 1 2 3} {
-    lassign [dict get $ring_origin $ring] x0 y0
-    foreach stage {0 1 2 3 4} {
-        set next n${ring}_[expr {($stage + 1) % 5}]
-        lassign [pin_of n${ring}_$stage stage] ax ay
-        lassign [pin_of $next node] bx by
-        set x [expr {$x0 + [lindex $track_x $stage]}]
-        hline metal3 $ax $x $ay $track_width
-        via3_at $x $ay
-        hline metal3 $bx $x $by $track_width
-        via3_at $x $by
-        set low  [expr {min($ay, $by)}]
-        set high [expr {max($ay, $by)}]
-        set extra [expr {$stage_reach - ($high - $low)}]
-        if {$low - $extra > $y0 - 4 * $pitch} {
-            set low [expr {$low - $extra}]
-        } else {
-            set high [expr {$high + $extra}]
+foreach pass {measure draw} {
+    foreach ring {0 1 2 3} {
+        set x0 [column_x $ring]
+        foreach stage {0 1 2 3 4} {
+            set next [expr {($stage + 1) % 5}]
+            set ax [expr {$x0 + [dict get $tile_pins $ring stage]}]
+            set ay [expr {[row_y $stage] + $out_y}]
+            set bx [node_x $ring]
+            set by [expr {[row_y $next] + $node_y}]
+            set x [expr {$x0 + [dict get $track_x $stage]}]
+            set length [expr {abs($ax - $x) + abs($ay - $by) + abs($bx - $x)}]
+            if {$pass eq "measure"} {
+                set stage_reach [expr {max($stage_reach, $length)}]
+                continue
+            }
+            hline metal3 $ax $x $ay $track_width
+            via3_at $x $ay
+            vline metal4 $x {*}[padded_end $ay $by [outward $stage $next] [expr {$stage_reach - $length}]] $track_width
+            via3_at $x $by
+            hline metal3 $bx $x $by $track_width
+            dict set label_at n${ring}_$next [list [expr {($bx + $x) / 2.0}] $by]
         }
-        vline metal4 $x $low $high $track_width
-        dict set label_at $next [list $bx $by]
     }
 }
+puts [format "note: stage wires %.2f um" $stage_reach]
 
 # ------------------------------------------------------------------------------
 # Ports in the schematic's order
@@ -782,8 +673,8 @@ proc pin {name layer x y} {
     label $name c $layer
     port make
 }
-pin vring metal2 [expr {$step_x / 2.0}] $top
-pin vss   metal2 [expr {$step_x / 2.0}] $bottom
+pin vring metal2 [expr {$vring_x - 1.0}] $top
+pin vss   metal2 [expr {$vss_x + 1.0}] [expr {[row_y [lindex $fold 0]] + $vss_y}]
 foreach ring {0 1 2 3} {
     foreach stage {0 1 2 3 4} {
         pin n${ring}_$stage metal3 {*}[dict get $label_at n${ring}_$stage]
