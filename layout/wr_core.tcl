@@ -260,6 +260,8 @@ proc draw_tile {cell subckt_main subckt_skip flip} {
     global names centre chain_y jog_y node_y vss_y vring_y pfet_y wn_max wp_max stack_x devices_right
     load $cell
 
+    set pins {}
+
     # ring stage
     set xs [dict get $centre stage]
     set stage_drain [inverter stage $xs 1 [size wr_core_stage xn l] [size wr_core_stage xn w] \
@@ -283,7 +285,19 @@ proc draw_tile {cell subckt_main subckt_skip flip} {
                 set previous [dict get $ends b]
             } else {
                 set drain [inverter $side$index $xc $direction {*}$sizes]
-                if {$previous ne ""} {
+                if {$index == 3 && $side eq "skip" && $flip} {
+                    # The back link's driver serves the link of the stage
+                    # before, so its middle output and driver input are pins.
+                    set top [expr {$pfet_y + 0.5 + [size $subckt xp2 w] / 2.0}]
+                    via2_at $previous $top
+                    dict set pins split_out [list $previous $top]
+                    set x [expr {$xc + $direction * 0.845}]
+                    mcon_at $xc $y
+                    hline metal1 $xc $x $y 0.32
+                    via1_at $x $y
+                    via2_at $x $y
+                    dict set pins split_in [list $x $y]
+                } elseif {$previous ne ""} {
                     hline metal1 $previous $xc $y 0.32
                     via1_at $previous $y
                     mcon_at $xc $y
@@ -311,7 +325,8 @@ proc draw_tile {cell subckt_main subckt_skip flip} {
     # pins in metal3: stage output above the node, driver outputs below it
     via2_at $stage_drain $::out_y
     foreach side {main skip} { via2_at [dict get $driver $side] $::pin_y }
-    return [dict create node $stack_x stage $stage_drain main [dict get $driver main] skip [dict get $driver skip]]
+    return [dict merge $pins [dict create node $stack_x stage $stage_drain \
+        main [dict get $driver main] skip [dict get $driver skip]]]
 }
 
 # ------------------------------------------------------------------------------
@@ -375,8 +390,8 @@ set column_pitch 22.0
 set lane_pitch   1.27
 set head_length  2.08
 set lane_top     [expr {$vss_y - 0.85}]
-set arrive_y     [expr {$node_y - 0.9}]
-# stage wire tracks by source stage, wires that share rows kept apart
+# stage wire tracks by source stage; wires that share rows lie on opposite
+# sides of the stack
 set track_x      {0 9.3 1 10.4 2 1.9 3 2.6 4 1.9}
 set vss_x        [expr {-$dummy_width - 0.8}]
 set vring_x      [expr {3 * $column_pitch + 19.6}]
@@ -501,7 +516,7 @@ foreach stage {0 1 2 3 4} {
     set lane_count [expr {max($lane_count, [tcl::mathfunc::max {*}$best] + 1)}]
 }
 set band_bottom [expr {$lane_top - ($lane_count - 1) * $lane_pitch - 0.635}]
-set row_pitch [expr {ceil(($vring_y + 0.8 - $band_bottom) * 10) / 10.0}]
+set row_pitch [expr {ceil(($vring_y + 1.3 - $band_bottom) * 10) / 10.0}]
 puts [format "note: %d resistor lanes, row pitch %.2f um" $lane_count $row_pitch]
 
 # ------------------------------------------------------------------------------
@@ -577,57 +592,62 @@ dict for {node lanes} $far_lanes {
 }
 
 # ------------------------------------------------------------------------------
-# Driver wires. A link within its row runs in metal3 along the pin row to its
-# driver head and drops to it in metal4. A link into the next stage's row
-# climbs in metal4 on a track of its source stage, beside its column (back
-# links) or right of the array (closing links), and comes back in metal3 to
-# its head, a back link beside the target tile and a closing link under its
-# band, clear of the nodes. Every wire of a class is as long as the longest,
-# a row wire lengthened away from its head and a climb past one end.
+# Driver wires. A link's driver output runs in metal3 along the pin row to its
+# driver head and drops to it in metal4. A back link's driver sits in the
+# tile of its far node's row, fed from the middle element a row or two away,
+# so that wire rather than the driver output carries the climb. A closing
+# link's output climbs instead, right of the array, and comes back under its
+# far node's band. Climbs run in metal4 on a track of the source stage. Every
+# wire of a class is as long as the longest, a row wire lengthened away from
+# its head and a climb past one end.
 # ------------------------------------------------------------------------------
 set reach {}
+proc route {name class pad_x pad_y climb_x end_y head_x head_y stage} {
+    set total [expr {abs($climb_x - $pad_x) + abs($end_y - $pad_y) + abs($head_x - $climb_x) + abs($end_y - $head_y)}]
+    dict set ::routes $name [list $class $pad_x $pad_y $climb_x $end_y $head_x $head_y $stage $total]
+    if {![dict exists $::reach $class] || $total > [dict get $::reach $class]} { dict set ::reach $class $total }
+}
 foreach link $links {
     dict with link {
-        set pad_x [expr {[column_x $ring] + [dict get $tile_pins $ring $side]}]
-        set pad_y [expr {[row_y $stage] + $pin_y}]
+        set x0 [column_x $ring]
         set head_y [lane_y $far_stage [dict get $lane_of $name]]
-        switch -- $class {
-            main - skip {
-                set climb_x $head_x
-                set end_y $pad_y
-            }
-            back {
-                set climb_x [expr {[column_x $ring] - 0.9 - 1.2 * $stage}]
-                set end_y [expr {[row_y $far_stage] + $arrive_y}]
-            }
-            closing {
-                set climb_x [expr {[column_x $ring] + 13.4 + 1.2 * $stage}]
-                set end_y [expr {[row_y $far_stage] + $band_bottom - 0.35}]
-            }
+        set pad_x [expr {$x0 + [dict get $tile_pins $ring $side]}]
+        set pad_y [expr {[row_y [expr {$class eq "back" ? $far_stage : $stage}]] + $pin_y}]
+        if {$class eq "closing"} {
+            set climb_x [expr {$x0 + 13.4 + 1.2 * $stage}]
+            set end_y [expr {[row_y $far_stage] + $band_bottom - 0.55}]
+            route $name $class $pad_x $pad_y $climb_x $end_y $head_x $head_y $stage
+        } else {
+            route $name $class $pad_x $pad_y $head_x $pad_y $head_x $head_y $stage
         }
-        set total [expr {abs($climb_x - $pad_x) + abs($end_y - $pad_y) + abs($head_x - $climb_x) + abs($end_y - $head_y)}]
-        dict set routes $name [list $class $pad_x $pad_y $climb_x $end_y $head_x $head_y $total]
-        if {![dict exists $reach $class] || $total > [dict get $reach $class]} { dict set reach $class $total }
+        if {$class eq "back"} {
+            lassign [dict get $tile_pins $ring split_out] from_x from_y
+            lassign [dict get $tile_pins $ring split_in] to_x to_y
+            route $name.b middle [expr {$x0 + $from_x}] [expr {[row_y $stage] + $from_y}] \
+                [expr {$x0 - 0.9 - 1.2 * $stage}] [expr {[row_y $far_stage] + $to_y}] \
+                [expr {$x0 + $to_x}] [expr {[row_y $far_stage] + $to_y}] $stage
+        }
     }
 }
 
 dict for {name route} $routes {
-    lassign $route class pad_x pad_y climb_x end_y head_x head_y total
+    lassign $route class pad_x pad_y climb_x end_y head_x head_y stage total
     set extra [expr {[dict get $reach $class] - $total}]
-    if {$class in {main skip}} {
+    if {$climb_x == $head_x} {
         set away [expr {$head_x > $pad_x ? -1 : 1}]
         hline metal3 [expr {$pad_x + $away * $extra}] $head_x $pad_y $track_width
     } else {
-        lassign [node_of [dict get $::instances $name nodes]] ring stage
         hline metal3 $pad_x $climb_x $pad_y $track_width
         via3_at $climb_x $pad_y
         vline metal4 $climb_x {*}[padded_end $pad_y $end_y [outward $stage [expr {($stage + 1) % 5}]] $extra] $track_width
         via3_at $climb_x $end_y
         hline metal3 $climb_x $head_x $end_y $track_width
     }
-    via3_at $head_x $end_y
-    vline metal4 $head_x $head_y $end_y $track_width
-    head_stack $head_x $head_y
+    if {$class ne "middle"} {
+        via3_at $head_x $end_y
+        vline metal4 $head_x $head_y $end_y $track_width
+        head_stack $head_x $head_y
+    }
 }
 dict for {class length} $reach {
     puts [format "note: %s driver wires %.2f um" $class $length]
