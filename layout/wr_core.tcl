@@ -127,8 +127,9 @@ set track_width 0.30
 # ------------------------------------------------------------------------------
 # Every tile holds one ring node: its stage, the driver of its main link and
 # the driver of its skip link, in one row of columns: link stages 3 2 1, the
-# ring stage, link stages 1 2 3. A column is as wide as its widest use, so
-# every tile has the same columns.
+# ring stage, link stages 1 2 3. Where a link climbs to the next stage's row,
+# its later stages are those of the tile in that row. A column is as wide as
+# its widest use, so every tile has the same columns.
 set link_kinds {wr_core_invert wr_core_follow}
 set names {main3 main2 main1 stage skip1 skip2 skip3}
 foreach name $names { dict set widths $name 0 }
@@ -256,7 +257,7 @@ proc taps {x} {
     }
 }
 
-proc draw_tile {cell subckt_main subckt_skip flip} {
+proc draw_tile {cell subckt_main subckt_skip flip split} {
     global names centre chain_y jog_y node_y vss_y vring_y pfet_y wn_max wp_max stack_x devices_right
     load $cell
 
@@ -279,24 +280,38 @@ proc draw_tile {cell subckt_main subckt_skip flip} {
                 [size $subckt xp$index l] [size $subckt xp$index w]]
             if {$index == 2 && $subckt eq "wr_core_follow"} {
                 set ends [pass_gate $side$index $xc $direction {*}$sizes]
-                hline metal1 $previous [dict get $ends a] $y 0.32
-                via1_at $previous $y
-                via1_at [dict get $ends a] $y
+                if {[dict exists $split $side] && [dict get $split $side] == 2} {
+                    # This pass gate serves the link of the stage before, so
+                    # the first output and the pass gate's input are pins.
+                    set top [expr {$pfet_y + 0.5 + [size $subckt xp1 w] / 2.0}]
+                    via2_at $previous $top
+                    dict set pins $side.out [list $previous $top]
+                    set top [expr {$pfet_y + 0.5 + [size $subckt xp2 w] / 2.0}]
+                    set in [expr {[dict get $ends a] - $direction * 0.06}]
+                    via2_at $in $top
+                    dict set pins $side.in [list $in $top]
+                } else {
+                    hline metal1 $previous [dict get $ends a] $y 0.32
+                    via1_at $previous $y
+                    via1_at [dict get $ends a] $y
+                }
                 set previous [dict get $ends b]
             } else {
                 set drain [inverter $side$index $xc $direction {*}$sizes]
-                if {$index == 3 && $side eq "skip" && $flip} {
-                    # The back link's driver serves the link of the stage
-                    # before, so its middle output and driver input are pins.
+                if {$index == 3 && [dict exists $split $side] && [dict get $split $side] == 3} {
+                    # This driver serves the link of the stage before, so the
+                    # middle output and the driver input are pins.
+                    # the pad stands off the middle element's far contact
                     set top [expr {$pfet_y + 0.5 + [size $subckt xp2 w] / 2.0}]
-                    via2_at $previous $top
-                    dict set pins split_out [list $previous $top]
+                    set out [expr {$previous + $direction * 0.06}]
+                    via2_at $out $top
+                    dict set pins $side.out [list $out $top]
                     set x [expr {$xc + $direction * 0.845}]
                     mcon_at $xc $y
                     hline metal1 $xc $x $y 0.32
                     via1_at $x $y
                     via2_at $x $y
-                    dict set pins split_in [list $x $y]
+                    dict set pins $side.in [list $x $y]
                 } elseif {$previous ne ""} {
                     hline metal1 $previous $xc $y 0.32
                     via1_at $previous $y
@@ -371,19 +386,25 @@ proc draw_dummy {cell} {
 
 
 # ------------------------------------------------------------------------------
-# Floorplan: ring r in column r, its five tiles folded (nodes 0 4 1 3 2 from
-# the top), so every stage wire spans one or two rows. Under each tile row a
-# band of horizontal resistors holds the links into that row's nodes, each
-# with its far head under its node's stack. At the column pitch a main
-# resistor reaches from its driver to the next column's node and a skip
-# resistor two columns on, so those links need little wire. Rings 2 and 3 use
-# the flipped tile, whose skip driver faces the left.
+# Floorplan: the rings in columns, ring 3 on the left and then rings 0, 1 and
+# 2, each ring's five tiles folded (nodes 0 4 1 3 2 from the top), so every
+# stage wire spans one or two rows. Under each tile row a band of horizontal
+# resistors holds the links into that row's nodes, each with its far head
+# under its node's stack. At the column pitch a main resistor reaches from its
+# driver to the next column's node and a skip resistor two columns on. The
+# one link that must cross the array is the main link from ring 2 to ring 3,
+# in its own row, and the closing links from ring 3 to ring 0 need only climb
+# to the next stage's row. A tile whose skip link runs left is flipped. A link
+# that climbs has its driver in its far node's row, and a closing link its
+# pass gate too, so the climb hangs on the link's strongest output.
 # ------------------------------------------------------------------------------
-set fold {0 4 1 3 2}
+set fold  {0 4 1 3 2}
+set order {3 0 1 2}
 set dummy_width [draw_dummy dummy]
 foreach ring {0 1 2 3} main {wr_core_invert wr_core_invert wr_core_invert wr_core_follow} \
-        skip {wr_core_follow wr_core_follow wr_core_invert wr_core_invert} flip {0 0 1 1} {
-    dict set tile_pins $ring [draw_tile tile$ring $main $skip $flip]
+        skip {wr_core_follow wr_core_follow wr_core_invert wr_core_invert} \
+        flip {0 1 1 0} split {{} {} {skip 3} {main 2 skip 3}} {
+    dict set tile_pins $ring [draw_tile tile$ring $main $skip $flip $split]
 }
 
 set column_pitch 22.0
@@ -394,13 +415,13 @@ set lane_top     [expr {$vss_y - 0.85}]
 # sides of the stack
 set track_x      {0 9.3 1 10.4 2 1.9 3 2.6 4 1.9}
 set vss_x        [expr {-$dummy_width - 0.8}]
-set vring_x      [expr {3 * $column_pitch + 19.6}]
+set vring_x      [expr {3 * $column_pitch + 17.0}]
 
 proc node_of {net} {
     regexp {n(\d)_(\d)} $net -> ring stage
     return [list $ring $stage]
 }
-proc column_x {ring}       { return [expr {$ring * $::column_pitch}] }
+proc column_x {ring}       { return [expr {[lsearch $::order $ring] * $::column_pitch}] }
 proc row_y {stage}         { return [expr {-[lsearch $::fold $stage] * $::row_pitch}] }
 proc lane_y {stage lane}   { return [expr {[row_y $stage] + $::lane_top - $lane * $::lane_pitch}] }
 proc node_x {ring}         { return [expr {[column_x $ring] + [dict get $::tile_pins $ring node]}] }
@@ -422,10 +443,13 @@ proc padded_end {y0 y1 direction extra} {
 }
 
 # ------------------------------------------------------------------------------
-# Links. Classes: main (rings 0 to 2), closing (ring 3 to ring 0), skip (rings
-# 0 and 1) and back (rings 2 and 3 into rings 0 and 1, one stage over). A
-# resistor's far head lies under its node's stack, so its driver head falls
-# where the resistor's length puts it.
+# Links. Classes: main (rings 0 and 1), long (ring 2 to ring 3), closing
+# (ring 3 to ring 0, one stage over), skip (rings 0 and 1) and back (rings 2
+# and 3 into rings 0 and 1, one stage over). A closing or back link drives its
+# resistor from its far node's row, so its driver output is wired like that
+# of a main or skip link, in the group it is padded with. A resistor's far
+# head lies under its node's stack, so its driver head falls where the
+# resistor's length puts it.
 # ------------------------------------------------------------------------------
 set links {}
 dict for {name instance} $instances {
@@ -436,22 +460,24 @@ dict for {name instance} $instances {
     lassign [node_of $target] far_ring far_stage
     if {$prefix eq "xm"} {
         set side main
-        set class [expr {$ring == 3 ? "closing" : "main"}]
+        set class [expr {$ring == 3 ? "closing" : $ring == 2 ? "long" : "main"}]
+        set group [expr {$class eq "long" ? "long" : "main"}]
     } else {
         set side skip
         set class [expr {$ring >= 2 ? "back" : "skip"}]
+        set group skip
     }
     set length [link_length $name]
     set poly [expr {$length + 2 * $head_length}]
     set far_x [node_x $far_ring]
-    if {$far_ring > $ring} {
+    if {[column_x $far_ring] > [column_x $ring]} {
         set left [expr {$far_x + $head_inset - $poly}]
         set head_x [expr {$left + $head_inset}]
     } else {
         set left [expr {$far_x - $head_inset}]
         set head_x [expr {$left + $poly - $head_inset}]
     }
-    lappend links [dict create name $name ring $ring stage $stage side $side class $class \
+    lappend links [dict create name $name ring $ring stage $stage side $side class $class group $group \
         target $target far_stage $far_stage length $length poly $poly left $left far_x $far_x head_x $head_x]
 }
 
@@ -475,13 +501,13 @@ proc fits {span lanes lane} {
 }
 
 # Every placement in the fewest lanes is tried, and the one kept gives the
-# links of one class the same lane where it can, then keeps the lanes shallow.
-proc place_lanes {spans classes lanes count placed} {
+# links of one group the same lane where it can, then keeps the lanes shallow.
+proc place_lanes {spans groups lanes count placed} {
     global best best_score
     if {[llength $placed] == [llength $spans]} {
         set score 0
-        foreach class [lsort -unique $classes] {
-            set used [lmap lane $placed own $classes { if {$own ne $class} continue; set lane }]
+        foreach group [lsort -unique $groups] {
+            set used [lmap lane $placed own $groups { if {$own ne $group} continue; set lane }]
             set score [expr {$score + 10 * ([tcl::mathfunc::max {*}$used] - [tcl::mathfunc::min {*}$used])}]
         }
         foreach lane $placed { incr score $lane }
@@ -494,25 +520,25 @@ proc place_lanes {spans classes lanes count placed} {
         if {![fits $span $lanes $lane]} continue
         set trial $lanes
         lset trial $lane [concat [lindex $trial $lane] [list $span]]
-        place_lanes $spans $classes $trial $count [concat $placed $lane]
+        place_lanes $spans $groups $trial $count [concat $placed $lane]
     }
 }
 
 set lane_count 0
 foreach stage {0 1 2 3 4} {
-    set names {}
+    set members {}
     set spans {}
-    set classes {}
+    set groups {}
     foreach link $links {
         if {[dict get $link far_stage] != $stage} continue
         set low [expr {[dict get $link left] - 0.2}]
-        lappend names [dict get $link name]
-        lappend classes [dict get $link class]
+        lappend members [dict get $link name]
+        lappend groups [dict get $link group]
         lappend spans [list $low [expr {$low + [dict get $link poly] + 0.4}]]
     }
     set best ""
-    for {set count 1} {$best eq ""} {incr count} { place_lanes $spans $classes {} $count {} }
-    foreach name $names lane $best { dict set lane_of $name $lane }
+    for {set count 1} {$best eq ""} {incr count} { place_lanes $spans $groups {} $count {} }
+    foreach name $members lane $best { dict set lane_of $name $lane }
     set lane_count [expr {max($lane_count, [tcl::mathfunc::max {*}$best] + 1)}]
 }
 set band_bottom [expr {$lane_top - ($lane_count - 1) * $lane_pitch - 0.635}]
@@ -592,47 +618,46 @@ dict for {node lanes} $far_lanes {
 }
 
 # ------------------------------------------------------------------------------
-# Driver wires. A link's driver output runs in metal3 along the pin row to its
-# driver head and drops to it in metal4. A back link's driver sits in the
-# tile of its far node's row, fed from the middle element a row or two away,
-# so that wire rather than the driver output carries the climb. A closing
-# link's output climbs instead, right of the array, and comes back under its
-# far node's band. Climbs run in metal4 on a track of the source stage. Every
-# wire of a class is as long as the longest, a row wire lengthened away from
-# its head and a climb past one end.
+# Driver wires. A driver output runs in metal3 along the pin row to its driver
+# head and drops to it in metal4. The long link's output goes down beside its
+# tile instead and runs to its head in the gap under its band, clear of the
+# nodes. A back link's middle output, or a closing link's first output,
+# climbs in metal4 beside its column, on a track of its source stage, to the
+# rest of the link in its far node's row. Every wire of a group is as long as the longest, a row wire lengthened
+# away from its head and a climb past one end.
 # ------------------------------------------------------------------------------
 set reach {}
-proc route {name class pad_x pad_y climb_x end_y head_x head_y stage} {
+proc route {name group pad_x pad_y climb_x end_y head_x head_y stage} {
     set total [expr {abs($climb_x - $pad_x) + abs($end_y - $pad_y) + abs($head_x - $climb_x) + abs($end_y - $head_y)}]
-    dict set ::routes $name [list $class $pad_x $pad_y $climb_x $end_y $head_x $head_y $stage $total]
-    if {![dict exists $::reach $class] || $total > [dict get $::reach $class]} { dict set ::reach $class $total }
+    dict set ::routes $name [list $group $pad_x $pad_y $climb_x $end_y $head_x $head_y $stage $total]
+    if {![dict exists $::reach $group] || $total > [dict get $::reach $group]} { dict set ::reach $group $total }
 }
 foreach link $links {
     dict with link {
         set x0 [column_x $ring]
         set head_y [lane_y $far_stage [dict get $lane_of $name]]
         set pad_x [expr {$x0 + [dict get $tile_pins $ring $side]}]
-        set pad_y [expr {[row_y [expr {$class eq "back" ? $far_stage : $stage}]] + $pin_y}]
-        if {$class eq "closing"} {
-            set climb_x [expr {$x0 + 13.4 + 1.2 * $stage}]
-            set end_y [expr {[row_y $far_stage] + $band_bottom - 0.55}]
-            route $name $class $pad_x $pad_y $climb_x $end_y $head_x $head_y $stage
+        set pad_y [expr {[row_y [expr {$class in {back closing} ? $far_stage : $stage}]] + $pin_y}]
+        if {$class eq "long"} {
+            route $name $group $pad_x $pad_y [expr {$x0 + 13.4}] \
+                [expr {[row_y $stage] + $band_bottom - 0.55}] $head_x $head_y $stage
         } else {
-            route $name $class $pad_x $pad_y $head_x $pad_y $head_x $head_y $stage
+            route $name $group $pad_x $pad_y $head_x $pad_y $head_x $head_y $stage
         }
-        if {$class eq "back"} {
-            lassign [dict get $tile_pins $ring split_out] from_x from_y
-            lassign [dict get $tile_pins $ring split_in] to_x to_y
-            route $name.b middle [expr {$x0 + $from_x}] [expr {[row_y $stage] + $from_y}] \
-                [expr {$x0 - 0.9 - 1.2 * $stage}] [expr {[row_y $far_stage] + $to_y}] \
+        if {$class in {back closing}} {
+            lassign [dict get $tile_pins $ring $side.out] from_x from_y
+            lassign [dict get $tile_pins $ring $side.in] to_x to_y
+            set climb_x [expr {$to_x < $tile_width / 2.0 ? $x0 - 0.9 - 1.2 * $stage : $x0 + 13.7 + 1.2 * $stage}]
+            route $name.b middle.$class [expr {$x0 + $from_x}] [expr {[row_y $stage] + $from_y}] \
+                $climb_x [expr {[row_y $far_stage] + $to_y}] \
                 [expr {$x0 + $to_x}] [expr {[row_y $far_stage] + $to_y}] $stage
         }
     }
 }
 
 dict for {name route} $routes {
-    lassign $route class pad_x pad_y climb_x end_y head_x head_y stage total
-    set extra [expr {[dict get $reach $class] - $total}]
+    lassign $route group pad_x pad_y climb_x end_y head_x head_y stage total
+    set extra [expr {[dict get $reach $group] - $total}]
     if {$climb_x == $head_x} {
         set away [expr {$head_x > $pad_x ? -1 : 1}]
         hline metal3 [expr {$pad_x + $away * $extra}] $head_x $pad_y $track_width
@@ -643,14 +668,14 @@ dict for {name route} $routes {
         via3_at $climb_x $end_y
         hline metal3 $climb_x $head_x $end_y $track_width
     }
-    if {$class ne "middle"} {
+    if {![string match middle.* $group]} {
         via3_at $head_x $end_y
         vline metal4 $head_x $head_y $end_y $track_width
         head_stack $head_x $head_y
     }
 }
-dict for {class length} $reach {
-    puts [format "note: %s driver wires %.2f um" $class $length]
+dict for {group length} $reach {
+    puts [format "note: %s wires %.2f um" $group $length]
 }
 
 # ------------------------------------------------------------------------------

@@ -32,4 +32,8 @@ for layer, datatype, colour, name in LAYERS:
 view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.zoom_fit()
-view.save_image(png, 1000, 480)
+
+# the picture takes the layout's own aspect ratio
+box = view.active_cellview().cell.dbbox()
+width = 1000
+view.save_image(png, width, int(width * box.height() / box.width()) + 20)
