@@ -300,8 +300,8 @@ proc draw_tile {cell subckt_main subckt_skip flip split} {
                 set drain [inverter $side$index $xc $direction {*}$sizes]
                 if {$index == 3 && [dict exists $split $side] && [dict get $split $side] == 3} {
                     # This driver serves the link of the stage before, so the
-                    # middle output and the driver input are pins.
-                    # the pad stands off the middle element's far contact
+                    # middle output and the driver input are pins. The output
+                    # pad stands off the middle element's far contact.
                     set top [expr {$pfet_y + 0.5 + [size $subckt xp2 w] / 2.0}]
                     set out [expr {$previous + $direction * 0.06}]
                     via2_at $out $top
@@ -383,7 +383,6 @@ proc draw_dummy {cell} {
     hline metal2 0 $width $vring_y 0.40
     return $width
 }
-
 
 # ------------------------------------------------------------------------------
 # Floorplan: the rings in columns, ring 3 on the left and then rings 0, 1 and
