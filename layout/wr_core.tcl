@@ -130,7 +130,7 @@ set track_width 0.30
 # ring stage, link stages 1 2 3. Where a link climbs to the next stage's row,
 # its later stages are those of the tile in that row. A column is as wide as
 # its widest use, so every tile has the same columns.
-set link_kinds {wr_core_invert wr_core_follow}
+set link_kinds {wr_core_invert wr_core_follow wr_core_close}
 set names {main3 main2 main1 stage skip1 skip2 skip3}
 foreach name $names { dict set widths $name 0 }
 proc grow {name value} {
@@ -278,7 +278,7 @@ proc draw_tile {cell subckt_main subckt_skip flip split} {
             set xc [dict get $centre $group$index]
             set sizes [list [size $subckt xn$index l] [size $subckt xn$index w] \
                 [size $subckt xp$index l] [size $subckt xp$index w]]
-            if {$index == 2 && $subckt eq "wr_core_follow"} {
+            if {$index == 2 && $subckt ne "wr_core_invert"} {
                 set ends [pass_gate $side$index $xc $direction {*}$sizes]
                 if {[dict exists $split $side] && [dict get $split $side] == 2} {
                     # This pass gate serves the link of the stage before, so
@@ -400,7 +400,7 @@ proc draw_dummy {cell} {
 set fold  {0 4 1 3 2}
 set order {3 0 1 2}
 set dummy_width [draw_dummy dummy]
-foreach ring {0 1 2 3} main {wr_core_invert wr_core_invert wr_core_invert wr_core_follow} \
+foreach ring {0 1 2 3} main {wr_core_invert wr_core_invert wr_core_invert wr_core_close} \
         skip {wr_core_follow wr_core_follow wr_core_invert wr_core_invert} \
         flip {0 1 1 0} split {{} {} {skip 3} {main 2 skip 3}} {
     dict set tile_pins $ring [draw_tile tile$ring $main $skip $flip $split]
