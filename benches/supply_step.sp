@@ -51,6 +51,10 @@ cdone done vss 100f
 .tran 5p 255n 0 10p
 
 .control
+* The XSPICE bridges make ngspice cut trtol from 7 to 1 for the whole
+* circuit. The digital events set their own breakpoints, so trtol is put
+* back to the value that every other bench runs with.
+set xtrtol=7
 run
 write supply_step.raw
 .endc

@@ -236,15 +236,15 @@ def supply_step(plot, window_cycles=None, reference_hz=50e6):
     emit("test_ok", word_ok(bits, window_cycles, ring_hz, reference_hz), 2)
 
 
-def powerup(plot, ramp_end, peak_limit=1.95, settle_pct=1.0):
+def powerup(plot, ramp_end, peak_limit=1.95, settle_pct=1.0, level_span=50e-9):
     time = plot["time"]
     rail = plot["v(xip.vring)"]
     peak = float(np.max(rail))
     emit("vring_peak_v", peak)
 
-    final = np.mean(rail[time >= time[-1] - 50e-9])
+    final = np.mean(rail[time >= time[-1] - level_span])
     outside = np.nonzero(np.abs(rail - final) > settle_pct / 100.0 * final)[0]
-    settled = time[outside[-1] + 1] if outside.size else time[0]
+    settled = time[min(outside[-1] + 1, time.size - 1)] if outside.size else time[0]
 
     edges = timing.tap_edges(plot, TAP_LEVEL)
     swinging = []
@@ -256,13 +256,19 @@ def powerup(plot, ramp_end, peak_limit=1.95, settle_pct=1.0):
         swinging.append(times[long_gap[-1] + 1] if long_gap.size else times[0])
     running = max(swinging)
 
-    start_ns = 1e9 * (max(settled, running) - ramp_end)
+    start = max(settled, running)
     note(f"rail settled {1e9 * (settled - ramp_end):.1f} ns and every tap swinging "
          f"{1e9 * (running - ramp_end):.1f} ns after the ramp, peak {peak:.3f} V")
+
+    # A start inside the span that sets the settled level is not shown to be
+    # a start, so it prints no figure whatever the run's length.
     if peak > peak_limit:
         note(f"no start_ns: the rail peaked at {peak:.3f} V, above {peak_limit} V")
+    elif start > time[-1] - level_span:
+        note(f"no start_ns: the run ends {1e9 * (time[-1] - ramp_end):.1f} ns after the ramp, "
+             f"less than {1e9 * level_span:.0f} ns after the start")
     else:
-        emit("start_ns", max(start_ns, 0.0))
+        emit("start_ns", max(1e9 * (start - ramp_end), 0.0))
 
     reference = edges[0]
     if reference.size < 6:

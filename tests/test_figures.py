@@ -213,6 +213,46 @@ def test_settled_time_of_a_recovering_rail():
 
 
 # ------------------------------------------------------------------------------
+# Power-up
+# ------------------------------------------------------------------------------
+
+RAMP_END = 100e-9
+
+
+def powerup_raw(path, stop, rail_tau=10e-9, first_edge=110e-9):
+    """Rail rising after the ramp with rail_tau, taps swinging from first_edge."""
+    cycles = int((stop - first_edge) / PERIOD)
+    rail = lambda t: 1.8 * (1 - np.exp(-np.clip(t - RAMP_END, 0, None) / rail_tau))
+    times = tap_times(cycles, PERIOD, first=first_edge)
+    tap_raw(path, times, stop, ["v(xip.vring)"], [rail])
+
+
+def test_powerup_start_of_a_settling_rail(tmp_path, capsys):
+    path = tmp_path / "powerup.raw"
+    powerup_raw(path, 300e-9)
+    code, values = figures_of(capsys, ["powerup", "--raw", str(path)])
+    # within 1% after ln(100) time constants
+    assert code == 0
+    assert values["start_ns"] == pytest.approx(46.05, abs=0.1)
+    assert values["locked_taps"] == 40
+    assert values["vring_peak_v"] == pytest.approx(1.8, abs=1e-3)
+
+
+def test_powerup_start_inside_the_level_span_prints_no_start(tmp_path, capsys):
+    path = tmp_path / "powerup.raw"
+    powerup_raw(path, 170e-9)
+    code, values = figures_of(capsys, ["powerup", "--raw", str(path)])
+    assert "start_ns" not in values and values["locked_taps"] == 40
+
+
+def test_powerup_late_taps_print_no_start(tmp_path, capsys):
+    path = tmp_path / "powerup.raw"
+    powerup_raw(path, 300e-9, first_edge=260e-9)
+    code, values = figures_of(capsys, ["powerup", "--raw", str(path)])
+    assert "start_ns" not in values
+
+
+# ------------------------------------------------------------------------------
 # Start states
 # ------------------------------------------------------------------------------
 
