@@ -21,10 +21,38 @@ xip vin vref vss
 .tran 5p 130n 0 10p
 
 .control
-* Stop as soon as tap 0 has risen 32 times, so slow corners run longer.
-* The stops are made before the saves, so they are debug entries 1 and up,
-* and deleting one leaves the save list as it is.
+* Stop once tap 0 has risen 32 times, checked every 2.5 ns from 60 ns on,
+* so no corner runs much past the last edge that the figures use. The
+* stops are made before the saves, so they are debug entries 1 to 28, and
+* deleting one leaves the save list as it is.
+stop when time > 60n
+stop when time > 62.5n
+stop when time > 65n
+stop when time > 67.5n
+stop when time > 70n
+stop when time > 72.5n
+stop when time > 75n
+stop when time > 77.5n
+stop when time > 80n
+stop when time > 82.5n
 stop when time > 85n
+stop when time > 87.5n
+stop when time > 90n
+stop when time > 92.5n
+stop when time > 95n
+stop when time > 97.5n
+stop when time > 100n
+stop when time > 102.5n
+stop when time > 105n
+stop when time > 107.5n
+stop when time > 110n
+stop when time > 112.5n
+stop when time > 115n
+stop when time > 117.5n
+stop when time > 120n
+stop when time > 122.5n
+stop when time > 125n
+stop when time > 127.5n
 save v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9)
 save v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) v(tap15) v(tap16) v(tap17) v(tap18)
 save v(tap19) v(tap20) v(tap21) v(tap22) v(tap23) v(tap24) v(tap25) v(tap26) v(tap27)
@@ -36,9 +64,12 @@ save v(xip.n2_4) v(xip.n3_0) v(xip.n3_1) v(xip.n3_2) v(xip.n3_3) v(xip.n3_4)
 run
 let edge_last = -1
 meas tran edge_last when v(tap0)=0.9 rise=32
-if edge_last < 0
-  delete 1
+let stop_number = 1
+while edge_last < 0 and stop_number <= 28
+  delete $&stop_number
   resume
+  meas tran edge_last when v(tap0)=0.9 rise=32
+  let stop_number = stop_number + 1
 end
 write steady.raw
 .endc
