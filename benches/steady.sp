@@ -18,12 +18,12 @@ xip vin vref vss
 .include benches/starts/ring_noise.inc
 .include benches/starts/near.inc
 
-.tran 5p 130n 0 10p
+.tran 5p 150n 0 10p
 
 .control
 * Stop once tap 0 has risen 32 times, checked every 2.5 ns from 60 ns on,
 * so no corner runs much past the last edge that the figures use. The
-* stops are made before the saves, so they are debug entries 1 to 28, and
+* stops are made before the saves, so they are debug entries 1 to 36, and
 * deleting one leaves the save list as it is.
 stop when time > 60n
 stop when time > 62.5n
@@ -53,6 +53,14 @@ stop when time > 120n
 stop when time > 122.5n
 stop when time > 125n
 stop when time > 127.5n
+stop when time > 130n
+stop when time > 132.5n
+stop when time > 135n
+stop when time > 137.5n
+stop when time > 140n
+stop when time > 142.5n
+stop when time > 145n
+stop when time > 147.5n
 save v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9)
 save v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) v(tap15) v(tap16) v(tap17) v(tap18)
 save v(tap19) v(tap20) v(tap21) v(tap22) v(tap23) v(tap24) v(tap25) v(tap26) v(tap27)
@@ -65,7 +73,7 @@ run
 let edge_last = -1
 meas tran edge_last when v(tap0)=0.9 rise=32
 let stop_number = 1
-while edge_last < 0 and stop_number <= 28
+while edge_last < 0 and stop_number <= 36
   delete $&stop_number
   resume
   meas tran edge_last when v(tap0)=0.9 rise=32

@@ -82,3 +82,30 @@ The ring stage 1.6 times wider (1.63/0.68 and 5.12/0.25) with every link driver'
 | steady (tap cell of commit dec128b) | ss_hot | 267.6 | 0.183 | spacing 0.477 LSB, true-to-complement offset +0.228 LSB, 5.16 mW | |
 
 The widened stage brings the frequency within the specification at every corner, but the IP then draws 6.57 mW at tt against the 6 mW limit, and the ring offsets stay near 0.18 LSB. Equal total capacitance on the driver outputs does not remove them, so they come from the pattern of coupling between the nets of this layout rather than from the grounded load alone.
+
+## 5. Column floorplan
+
+The core script now draws the rings as four columns of five folded tiles (rings 3, 0, 1, 2 from the left, 22 um apart), with the resistors horizontal in bands under the tile rows and each resistor's far head under its node (Design failures, section 5, entry 15). Its extraction at the sizes of commit 0337e32 carries 9.7 to 10.8 fF on the ring nodes and 2.7 to 3.6 fF on the main, closing, skip and back driver outputs. The links that cross the array (ring 2 to ring 3) carry 8.4 to 9.8 fF on their driver outputs, and the links that climb to the next stage's row carry the climb on an internal node (closing links' first output 7.8 to 8.6 fF, back links' middle output 5.9 to 7.1 fF). In all, 522 fF of signal capacitance against about 720 fF in the quadrant floorplan of section 3.
+
+The ring stage and the link drivers were then resized on this extraction with bench core at tt (scratch copies, the extraction redrawn for each size). Scale is the ring stage's width against 1.02/0.68 and 3.20/0.25. The closing links became a subcircuit of their own (wr_core_close) so that their driver could differ.
+
+| Case | Scale | freq_mhz | node_err_lsb | Ring offsets 0, 1, 2, 3 (LSB) |
+|---|---|---|---|---|
+| committed sizes | 1.00 | 269.8 | 0.297 | +0.273, -0.044, -0.174, -0.055 |
+| ring stage wider | 1.30 | 314.5 | 0.268 | +0.247, -0.047, -0.198, -0.001 |
+| closing pull-up 0.42 um | 1.30 | 318.3 | 0.212 | +0.074, -0.011, -0.163, +0.100 |
+| closing pull-up 0.42 um, other pull-ups 1.60 um | 1.30 | 315.3 | 0.194 | +0.042, -0.010, -0.146, +0.115 |
+| as above, resistors of the links from ring 2 to ring 3 at 26 um | 1.30 | 316.7 | 0.147 | +0.055, +0.006, -0.087, +0.026 |
+| as above | 1.45 | 336.2 | 0.143 | +0.039, +0.009, -0.086, +0.039 |
+| as above, at ss_hot | 1.45 | 274.2 | 0.145 | +0.059, -0.049, -0.099, +0.089 |
+
+A closing-link pull-up 1.5 and 2 times the others' width put ring 0 later (0.234 and 0.275 LSB at 1.30), and longer closing resistors helped less than the weaker pull-up (0.166 and 0.148 LSB at 22 and 26 um, at 1.00, under the uniform loads of section 2). With the resistors of the links from ring 2 to ring 3 at 22 um the script shorted five driver outputs (LVS found 137 nets against 142), which DRC does not see; 26 um passed DRC and LVS.
+
+Bench steady at tt on the extraction, with the tap cell as built:
+
+| Case | Scale | freq_mhz | spacing (LSB) | True-to-complement offset (LSB) | node_err_lsb | power_mw |
+|---|---|---|---|---|---|---|
+| other pull-ups 1.60 um | 1.45 | 336.5 | 0.347 | +0.156 | 0.150 | 6.519 |
+| other pull-ups 1.26 um, middle pull-up 0.84 um | 1.30 | 316.9 | 0.401 | +0.204 | 0.181 | 5.976 |
+
+At scale 1.45 the core alone draws 1.26 mA from the rail and the tap cells 0.55 mA, and the regulator's own bias is 0.164 mA (ammeters added in a scratch copy, averaged over the bench's 16 measured cycles). The core's current is nearly proportional to its frequency (3.74 uA per MHz at 1.45, 3.67 at 1.30), which is a switched capacitance of about 2.1 pF, of which the wire is 0.52 pF. Scale 1.30 with the lighter link pull-ups is the largest ring that stays under the 6 mW limit at tt.
