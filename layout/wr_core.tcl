@@ -278,47 +278,65 @@ proc draw_tile {cell subckt_main subckt_skip flip split} {
             set xc [dict get $centre $group$index]
             set sizes [list [size $subckt xn$index l] [size $subckt xn$index w] \
                 [size $subckt xp$index l] [size $subckt xp$index w]]
-            if {$index == 2 && $subckt ne "wr_core_invert"} {
+            set moved [expr {[dict exists $split $side] && [dict get $split $side] == $index}]
+            set pass [expr {$index == 2 && $subckt ne "wr_core_invert"}]
+            if {$pass} {
                 set ends [pass_gate $side$index $xc $direction {*}$sizes]
-                if {[dict exists $split $side] && [dict get $split $side] == 2} {
-                    # This pass gate serves the link of the stage before, so
-                    # the first output and the pass gate's input are pins.
-                    set top [expr {$pfet_y + 0.5 + [size $subckt xp1 w] / 2.0}]
-                    via2_at $previous $top
-                    dict set pins $side.out [list $previous $top]
+                set output [dict get $ends b]
+            } else {
+                set output [inverter $side$index $xc $direction {*}$sizes]
+            }
+
+            if {$index == 2 && $moved} {
+                # This middle element serves the link of the stage before, so
+                # the first output and the middle element's input are pins.
+                set top [expr {$pfet_y + 0.5 + [size $subckt xp1 w] / 2.0}]
+                via2_at $previous $top
+                dict set pins $side.out [list $previous $top]
+                if {$pass} {
                     set top [expr {$pfet_y + 0.5 + [size $subckt xp2 w] / 2.0}]
                     set in [expr {[dict get $ends a] - $direction * 0.06}]
                     via2_at $in $top
                     dict set pins $side.in [list $in $top]
                 } else {
-                    hline metal1 $previous [dict get $ends a] $y 0.32
-                    via1_at $previous $y
-                    via1_at [dict get $ends a] $y
+                    # An inverter's input is its gate: metal1 from the pfet
+                    # gate pad past the source, then metal2 up to a pad that
+                    # clears the stage output row and the first output's climb.
+                    # No mcon here, because one painted over the device's own
+                    # gate contact partly overlaps it and fails Magic's DRC.
+                    set gate_y [expr {$pfet_y + 0.145}]
+                    set in [expr {$xc - $direction * 0.845}]
+                    set top [expr {$::out_y + 0.7}]
+                    hline metal1 $xc $in $gate_y 0.32
+                    via1_at $in $gate_y
+                    vline metal2 $in $gate_y $top 0.26
+                    via2_at $in $top
+                    dict set pins $side.in [list $in $top]
                 }
-                set previous [dict get $ends b]
-            } else {
-                set drain [inverter $side$index $xc $direction {*}$sizes]
-                if {$index == 3 && [dict exists $split $side] && [dict get $split $side] == 3} {
-                    # This driver serves the link of the stage before, so the
-                    # middle output and the driver input are pins. The output
-                    # pad stands off the middle element's far contact.
-                    set top [expr {$pfet_y + 0.5 + [size $subckt xp2 w] / 2.0}]
-                    set out [expr {$previous + $direction * 0.06}]
-                    via2_at $out $top
-                    dict set pins $side.out [list $out $top]
-                    set x [expr {$xc + $direction * 0.845}]
-                    mcon_at $xc $y
-                    hline metal1 $xc $x $y 0.32
-                    via1_at $x $y
-                    via2_at $x $y
-                    dict set pins $side.in [list $x $y]
-                } elseif {$previous ne ""} {
-                    hline metal1 $previous $xc $y 0.32
-                    via1_at $previous $y
-                    mcon_at $xc $y
-                }
-                set previous $drain
+            } elseif {$index == 3 && $moved} {
+                # This driver serves the link of the stage before, so the
+                # middle output and the driver input are pins. The output
+                # pad stands off the middle element's far contact.
+                set top [expr {$pfet_y + 0.5 + [size $subckt xp2 w] / 2.0}]
+                set out [expr {$previous + $direction * 0.06}]
+                via2_at $out $top
+                dict set pins $side.out [list $out $top]
+                set x [expr {$xc + $direction * 0.845}]
+                mcon_at $xc $y
+                hline metal1 $xc $x $y 0.32
+                via1_at $x $y
+                via2_at $x $y
+                dict set pins $side.in [list $x $y]
+            } elseif {$pass} {
+                hline metal1 $previous [dict get $ends a] $y 0.32
+                via1_at $previous $y
+                via1_at [dict get $ends a] $y
+            } elseif {$previous ne ""} {
+                hline metal1 $previous $xc $y 0.32
+                via1_at $previous $y
+                mcon_at $xc $y
             }
+            set previous $output
         }
         dict set driver $side $previous
     }
@@ -395,7 +413,7 @@ proc draw_dummy {cell} {
 # in its own row, and the closing links from ring 3 to ring 0 need only climb
 # to the next stage's row. A tile whose skip link runs left is flipped. A link
 # that climbs has its driver in its far node's row, and a closing link its
-# pass gate too, so the climb hangs on the link's strongest output.
+# middle element too, so the climb hangs on the link's strongest output.
 # ------------------------------------------------------------------------------
 set fold  {0 4 1 3 2}
 set order {3 0 1 2}
