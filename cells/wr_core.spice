@@ -7,13 +7,13 @@
 * ----------------------------------------------------------------------
 .subckt wr_core_stage in out vring vss
 * The pull-down's offset set most of the node-level mismatch, so it has
-* about three and a half times the landed area, and its W/L is cut to bring
-* the node's duty near 50%. Both devices are 1.45 times the schematic-only
-* size, which the drawn core's 10 fF of node wire needs to stay above 240 MHz
-* at ss_hot.
-xn   out  in   vss   vss   sky130_fd_pr__nfet_01v8 w=1.48 l=0.68 ad=0.429 as=0.429 pd=3.54 ps=3.54
+* about three times the landed area, and its W/L is cut to bring the node's
+* duty near 50%. Both devices are 1.3 times the size that served a core with
+* no wire: the drawn core's 10 fF of node wire needs that to stay well above
+* 240 MHz at ss_hot, and the 6 mW at tt allows no more.
+xn   out  in   vss   vss   sky130_fd_pr__nfet_01v8 w=1.33 l=0.68 ad=0.386 as=0.386 pd=3.24 ps=3.24
 * short pull-up, in the same ratio to the pull-down
-xp   out  in   vring vring sky130_fd_pr__pfet_01v8 w=4.64 l=0.25 ad=1.346 as=1.346 pd=9.86 ps=9.86
+xp   out  in   vring vring sky130_fd_pr__pfet_01v8 w=4.16 l=0.25 ad=1.206 as=1.206 pd=8.90 ps=8.90
 .ends
 
 * ----------------------------------------------------------------------
@@ -29,12 +29,12 @@ xp   out  in   vring vring sky130_fd_pr__pfet_01v8 w=4.64 l=0.25 ad=1.346 as=1.3
 * mismatch term, so it has twice the minimum width.
 xn1  a    in   vss   vss   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xp1  a    in   vring vring sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
-* middle inverter
+* middle inverter, a light pull-up for power
 xn2  b    a    vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp2  b    a    vring vring sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
+xp2  b    a    vring vring sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * driver on-resistance is small beside the resistor, which sets the strength
 xn3  c    b    vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp3  c    b    vring vring sky130_fd_pr__pfet_01v8 w=1.60 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xp3  c    b    vring vring sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
 xr   c out vss sky130_fd_pr__res_high_po_0p69 l={length}
 .ends
 
@@ -48,7 +48,7 @@ xn2  a    vring b     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.
 xp2  a    vss  b     vring sky130_fd_pr__pfet_01v8 w=0.60 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 * driver on-resistance is small beside the resistor, which sets the strength
 xn3  c    b    vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp3  c    b    vring vring sky130_fd_pr__pfet_01v8 w=1.60 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xp3  c    b    vring vring sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
 xr   c out vss sky130_fd_pr__res_high_po_0p69 l={length}
 .ends
 
