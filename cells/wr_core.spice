@@ -8,12 +8,12 @@
 .subckt wr_core_stage in out vring vss
 * The pull-down's offset set most of the node-level mismatch, so it has
 * about three times the landed area, and its W/L is cut to bring the node's
-* duty near 50%. Both devices are 1.3 times the size that served a core with
+* duty near 50%. Both devices are 1.25 times the size that served a core with
 * no wire: the drawn core's 10 fF of node wire needs that to stay well above
 * 240 MHz at ss_hot, and the 6 mW at tt allows no more.
-xn   out  in   vss   vss   sky130_fd_pr__nfet_01v8 w=1.33 l=0.68 ad=0.386 as=0.386 pd=3.24 ps=3.24
+xn   out  in   vss   vss   sky130_fd_pr__nfet_01v8 w=1.28 l=0.68 ad=0.371 as=0.371 pd=3.14 ps=3.14
 * short pull-up, in the same ratio to the pull-down
-xp   out  in   vring vring sky130_fd_pr__pfet_01v8 w=4.16 l=0.25 ad=1.206 as=1.206 pd=8.90 ps=8.90
+xp   out  in   vring vring sky130_fd_pr__pfet_01v8 w=4.00 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends
 
 * ----------------------------------------------------------------------

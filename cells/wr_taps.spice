@@ -20,16 +20,16 @@ xpr  rep  node vring vring sky130_fd_pr__pfet_01v8 w=1.00 l=0.25 ad=0.290 as=0.2
 * One restoring inverter serves both paths, so its area is paid once and
 * it is the replica's only load. A larger gate here slows the replica's
 * edge, and the replica's offset then costs more time than the larger
-* inverter saves, so it stays small. The pull-down's length balances true
-* and complement delay at tt.
+* inverter saves, so it stays small.
 xnm  r    rep  vss   vss   sky130_fd_pr__nfet_01v8 w=0.74 l=0.27 ad=0.215 as=0.215 pd=2.06 ps=2.06
 xpm  r    rep  vring vring sky130_fd_pr__pfet_01v8 w=1.40 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
 
 * True path inverter. Its fall times the true tap, so the matching area
-* goes to the pull-down. Its rise ends the tap's high time, and a pull-up
+* goes to the pull-down, whose length balances true and complement delay at
+* tt on the drawn core. Its rise ends the tap's high time, and a pull-up
 * at minimum width left the taps 54% high at ss_hot, which failed the
 * test mode's run check.
-xnt  t    r    vss   vss   sky130_fd_pr__nfet_01v8 w=0.84 l=0.36 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xnt  t    r    vss   vss   sky130_fd_pr__nfet_01v8 w=0.84 l=0.56 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xpt  t    r    vring vring sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * complement path, always-on pass gate
 xnc  r    vring c     vss   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
