@@ -67,7 +67,7 @@ CROSSED_JOBS    ?= 4
 comma           := ,
 space           := $(subst ,, )
 
-crossed: all
+crossed: all layout
 	$(SIGNOFF) sim $(CROSSED_CONFIG) $(CROSSED_BENCHES) --corner $(subst $(space),$(comma),$(CROSSED_CORNERS)) \
 	    --samples 0 -j $(CROSSED_JOBS) --out build/crossed
 

@@ -69,4 +69,5 @@ Each entry is a design failure met while building the IP, with its cause and its
 14. A ring stage 1.6 times wider on the drawn core (runs/core_wire.md, section 4) ran at 326.6 MHz at tt and 267.6 MHz at ss_hot in bench steady, but drew 6.57 mW at tt against the 6 mW limit, and its ring offsets stayed near 0.18 LSB, because the driver rows of rings 0 and 2 cross their own tiles and couple to their own nodes. Widening the ring cannot pay for 13 to 16 fF of wire on every node within the power limit. The wire itself must come down, with every link of a kind routed alike in its coupling as well as its length, before the ring is resized.
 15. The core was redrawn as four ring columns (rings 3, 0, 1, 2 from the left) of five folded tiles 22 um apart, with five lanes of horizontal resistors under each tile row and each resistor's far head under its node's stack. The driver outputs fell to 2.7 to 3.6 fF, but the ring nodes stayed at 9.7 to 10.8 fF. About 4.2 fF of that is the tile itself (a single tile extracted alone puts 2.5 fF on its node and 1.7 fF on the driving stage's drain), and 2.5 fF is the 39 um stage wire that the fold's two-row spans need, so 5 fF is out of reach with this tile. The one link class that crosses the array (ring 2 to ring 3) carries 8.4 to 9.8 fF. At the sizes of the schematic-only core the core row failed at tt and ss_hot (0.297 and 0.376 LSB, 269.8 and 219.0 MHz), with ring 0 late by 0.20 to 0.35 LSB at every corner. With ring 3 at the right of ring 2 the closing links crossed three columns and ring 0 came 0.35 LSB late; with ring 3 on the left they only climb one row.
 16. Ring 0 stayed about 0.16 LSB late on that extraction even with every link driver's output loaded alike (grounded capacitors in a scratch copy). A stronger closing-link driver made it worse (0.234 and 0.275 LSB at 1.5 and 2 times the pull-up), and a weaker one cured most of it: with the closing links' pull-up at 0.42 um in a subcircuit of their own, ring 0 came within 0.07 LSB (runs/core_wire.md, section 5). The links from ring 2 to ring 3, which carry the crossing wire, then left ring 3 0.10 LSB late, and 26 um resistors in those links in place of 18 um took it to 0.03. A 22 um resistor there made the script short five driver outputs together, which only LVS found; the script has no check of its own against a near head landing on another link's stub.
-17. The ring stage needed 1.3 times its schematic-only width to stay above 240 MHz at ss_hot on the extraction. At 1.45 times, with the link pull-ups at 1.60 um, bench steady drew 6.519 mW at tt. At 1.30 times, with the link pull-ups back at 1.26 um and the invert links' middle pull-up at 0.84 um, it drew 5.976 mW at 316.9 MHz. The core's current is close to proportional to its frequency (a switched capacitance of about 2.1 pF, 0.52 pF of it wire), so the power row allows no wider ring with this tile.
+17. The ring stage needed 1.3 times its schematic-only width to stay above 240 MHz at ss_hot on the extraction. At 1.45 times, with the link pull-ups at 1.60 um, bench steady drew 6.519 mW at tt. At 1.30 times, with the link pull-ups back at 1.26 um and the invert links' middle pull-up at 0.84 um, it drew 5.976 mW at 316.9 MHz. The core's current is close to proportional to its frequency (a switched capacitance of about 2.1 pF, 0.52 pF of it wire), so the power row allows no wider ring with this tile. The ring stage was then set at 1.25 times (1.28/0.68 and 4.00/0.25), which draws 5.879 mW at 310.1 MHz at tt and runs at 252.2 MHz at ss_hot.
+18. On the drawn core the spacing row is met at tt only. With the tap cell's true-path pull-down lengthened to 0.56 um to balance true and complement at tt, bench steady reads 0.199, 0.301, 0.348 and 0.308 LSB at tt, ss_hot, ss_cold and ff_cold (scratch runs of the committed sizes). Two causes add. The ring nodes sit 0.16 to 0.19 LSB from their places at every corner, with ring 2 about 0.12 LSB early and the nodes within a ring spread by up to 0.14 LSB, which follows the layout's coupling pattern (the fold's one-row and two-row stage wires and the climbing links) and not the grounded load. And the true-to-complement offset, near 0 at tt, moves to +0.08 LSB at ss_hot and -0.14 LSB at both cold corners: the replica at the head of the tap cell was set to track the duty of an unloaded ring node, and the loaded node's duty drifts differently with temperature. A closer tile, stage wires alike in coupling as well as length, and a replica retuned to the loaded node are the next steps.
