@@ -109,3 +109,29 @@ Bench steady at tt on the extraction, with the tap cell as built:
 | other pull-ups 1.26 um, middle pull-up 0.84 um | 1.30 | 316.9 | 0.401 | +0.204 | 0.181 | 5.976 |
 
 At scale 1.45 the core alone draws 1.26 mA from the rail and the tap cells 0.55 mA, and the regulator's own bias is 0.164 mA (ammeters added in a scratch copy, averaged over the bench's 16 measured cycles). The core's current is nearly proportional to its frequency (3.74 uA per MHz at 1.45, 3.67 at 1.30), which is a switched capacitance of about 2.1 pF, of which the wire is 0.52 pF. Scale 1.30 with the lighter link pull-ups is the largest ring that stays under the 6 mW limit at tt.
+
+The tap cell was then balanced on the same extraction (bench steady at tt, ring stage 1.30 times unless the table says otherwise). The restoring pull-down's length moved the true-to-complement offset the wrong way, and the true path's pull-down length moved it the right way with the least drift at the skewed corner.
+
+| Tap cell change | freq_mhz | spacing (LSB) | True-to-complement offset (LSB) | power_mw |
+|---|---|---|---|---|
+| as built | 316.9 | 0.401 | +0.204 | 5.976 |
+| restoring pull-down l 0.32 um | 316.9 | 0.466 | +0.269 | 5.986 |
+| restoring pull-down l 0.36 um | 316.9 | 0.525 | +0.329 | 5.995 |
+| restoring pull-down l 0.20 um | 316.9 | 0.296 | +0.097 | 5.961 |
+| restoring pull-up w 1.00 um | 316.8 | 0.273 | -0.106 | 5.947 |
+| restoring pull-up w 1.14 um | 316.9 | 0.221 | +0.022 | 5.957 |
+| true pull-down l 0.45 um | 316.9 | 0.309 | +0.111 | 5.997 |
+| true pull-down l 0.50 um, restoring pull-down l 0.24 um | 316.9 | 0.213 | +0.015 | 6.002 |
+| true pull-down l 0.56 um | 316.9 | 0.193 | -0.004 | 6.022 |
+| true pull-down l 0.56 um, ring stage 1.25 times | 310.1 | 0.199 | +0.010 | 5.879 |
+
+The last line is the committed design. Bench steady at every corner on its extraction, and at two other points:
+
+| Case | Corner | freq_mhz | spacing (LSB) | True-to-complement offset (LSB) | node_err_lsb | power_mw |
+|---|---|---|---|---|---|---|
+| committed | tt | 310.1 | 0.199 | +0.010 | 0.181 | 5.879 |
+| committed | ss_hot | 252.2 | 0.301 | +0.084 | 0.178 | 4.601 |
+| committed | ss_cold | 290.1 | 0.348 | -0.143 | 0.165 | 4.913 |
+| committed | ff_cold | 378.0 | 0.308 | -0.143 | 0.188 | 7.542 |
+| restoring pull-up w 1.14 um, ring stage 1.30 times | ss_hot | 257.8 | 0.344 | +0.126 | 0.178 | 4.666 |
+| true pull-down l 0.56 um, ring stage 1.30 times | sf_cold (signoff/wr_crossed.toml) | 327.1 | 0.448 | -0.281 | 0.220 | 6.593 |

@@ -62,4 +62,8 @@ The first cut of the resized cell failed the test mode at the 1.62 V corners, an
 | fs_cold | 457.7 | 0.067 | +0.001 | 0.094 | 6.63 |
 | fs_hot | 388.2 | 0.150 | +0.003 | 0.188 | 5.18 |
 
-At sf, -40 C the spacing error of 0.289 LSB exceeds the specification's 0.25 LSB. The cell's true-to-complement offset drifts by about 0.2 LSB from hot to cold at the skewed corner, and the restored true-path pull-up moved it further from zero there. This case is listed as crossed_sf_cold in signoff/pending and is not yet a row of the project's configuration (Design failures, section 1, entry 12). Every other corner is within 0.25 LSB and every run kept its 40 taps in order.
+At sf, -40 C the spacing error of 0.289 LSB exceeds the specification's 0.25 LSB. The cell's true-to-complement offset drifts by about 0.2 LSB from hot to cold at the skewed corner, and the restored true-path pull-up moved it further from zero there. This case was first listed under a key of the project's own (Design failures, section 1, entry 12). Every other corner is within 0.25 LSB and every run kept its 40 taps in order.
+
+## Drawn core
+
+The case that found a fault is now a row of the project's configuration signoff/wr_crossed.toml: bench steady at sf, -40 C, 1.98 V and 3.6 V, on the drawn core's extraction, at most 0.25 LSB (row spacing_sf_cold), which CI runs. On the extraction, with the ring stage at 1.30 times and the tap cell's true-path pull-down at 0.56 um, it read 0.448 LSB with a true-to-complement offset of -0.281 LSB (runs/core_wire.md, section 5), and it is listed in signoff/pending. The seven crossed corners were not run again on the extraction; `make crossed` now sweeps them on it.

@@ -191,3 +191,30 @@ The cell of section 5 left the taps high for more than half the period at the 1.
 | 20 | 0.239 | 0.184 | -0.018 | 417.4 | 5.660 |
 
 Every sample is within the specification's 0.4 LSB (0.198 to 0.357 LSB). Four samples lie above the plan's 0.34 LSB design target. The restored devices cost 0.06 mW at tt (5.72 mW in bench steady, against 5.66 mW for the cell of section 5).
+
+## 7. Mismatch run on the drawn core
+
+The 20 fixed-seed samples of bench steady at tt (seed = sample number) on the drawn core's extraction come from the CI run on a clean clone of commit f29032f (runs/ci.md, section 9). The columns are those of section 3. Nineteen samples are within 0.4 LSB and sample 18 reads 0.510 LSB, so the row stays listed. The nominal tap-level worst is 0.199 LSB and the nominal node-level worst 0.181 LSB, against 0.101 and 0.123 on the schematic, and the samples lie 0.04 to 0.31 LSB over the nominal, against 0.10 to 0.26 LSB on the schematic.
+
+| Sample | Tap-level worst (LSB) | Node-level worst (LSB) | True-to-complement offset (LSB) | freq_mhz | power_mw |
+|---|---|---|---|---|---|
+| 1 | 0.270 | 0.185 | +0.010 | 308.1 | 5.833 |
+| 2 | 0.313 | 0.197 | -0.001 | 309.2 | 5.875 |
+| 3 | 0.287 | 0.163 | +0.009 | 307.7 | 5.822 |
+| 4 | 0.269 | 0.244 | +0.026 | 310.7 | 5.881 |
+| 5 | 0.370 | 0.202 | -0.005 | 311.8 | 5.908 |
+| 6 | 0.342 | 0.238 | +0.019 | 309.5 | 5.850 |
+| 7 | 0.286 | 0.195 | -0.010 | 312.1 | 5.916 |
+| 8 | 0.250 | 0.167 | +0.028 | 305.3 | 5.773 |
+| 9 | 0.276 | 0.165 | +0.013 | 312.4 | 5.925 |
+| 10 | 0.294 | 0.193 | +0.017 | 310.3 | 5.873 |
+| 11 | 0.270 | 0.177 | -0.007 | 310.2 | 5.918 |
+| 12 | 0.347 | 0.220 | +0.005 | 312.0 | 5.914 |
+| 13 | 0.373 | 0.301 | +0.004 | 314.9 | 6.006 |
+| 14 | 0.307 | 0.240 | -0.018 | 310.3 | 5.847 |
+| 15 | 0.314 | 0.149 | +0.023 | 305.8 | 5.746 |
+| 16 | 0.273 | 0.170 | -0.013 | 310.7 | 5.897 |
+| 17 | 0.305 | 0.168 | +0.039 | 309.4 | 5.855 |
+| 18 | 0.510 | 0.204 | +0.024 | 309.4 | 5.877 |
+| 19 | 0.337 | 0.290 | +0.024 | 309.9 | 5.882 |
+| 20 | 0.235 | 0.194 | -0.010 | 308.1 | 5.810 |
