@@ -16,36 +16,37 @@ wiggle-ring is a transistor-level multiphase clock IP on SKY130 for the high-res
 
 ## 1 Results
 
-The figures below come from the `signoff run` of CI on a clean clone of commit ade5add (runs/ci.md, section 8). Every row of signoff/wiggle_ring.toml is simulated on the schematic, with the core as its schematic, which carries no wire, and the last row is simulated on the extracted core in signoff/wr_core.toml. Limits are the specification's.
+The figures below come from the `signoff run` of CI on a clean clone of commit f29032f (runs/ci.md, section 9). Every row of signoff/wiggle_ring.toml is simulated with the drawn core's extraction, and the regulator, the tap cells and the test front end as schematics. Row core_node_error is simulated on the extraction in signoff/wr_core.toml, and row spacing_sf_cold in signoff/wr_crossed.toml. Limits are the specification's, and a row marked pending is listed in signoff/pending.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| freq (MHz) | 240 to 640 | 419.5 | 336.3 | 386.3 | 522.2 |
-| spacing (LSB) | at most 0.25 | 0.101 | 0.168 | 0.167 | 0.199 |
-| spacing_mismatch (LSB, worst of 20 samples) | at most 0.4 | 0.358 | | | |
+| freq (MHz) | 240 to 640 | 310.1 | 252.2 | 290.1 | 378.0 |
+| spacing (LSB), pending | at most 0.25 | 0.199 | 0.301 | 0.348 | 0.308 |
+| spacing_mismatch (LSB, worst of 20 samples), pending | at most 0.4 | 0.510 | | | |
 | function (ordered taps) | 40 | 40 | 40 | 40 | 40 |
-| power (mW) | at most 6, tt only | 5.72 |  |  |  |
-| lock_inphase (cycles) | at most 150 | 2 | 2 | 2 | 2 |
-| lock_reversed (cycles) | at most 150 | 1 | 2 | 1 | 1 |
-| lock_random (cycles) | at most 150 | 1 | 1 | 1 | 1 |
-| supply_step (%) | at most 2 | 1.17 | 1.20 | 1.62 | 0.98 |
+| power (mW) | at most 6, tt only | 5.88 |  |  |  |
+| lock_inphase (cycles), pending | at most 150 | 2 | no figure | no figure | no figure |
+| lock_reversed (cycles), pending | at most 150 | 1 | no figure | no figure | no figure |
+| lock_random (cycles), pending | at most 150 | 1 | no figure | no figure | no figure |
+| supply_step (%) | at most 2 | 1.26 | 1.23 | 1.67 | 1.04 |
 | test_mode (pass) | 1 | 1 | 1 | 1 | 1 |
-| startup (ns) | at most 500 | 70.2 | 109.0 | 103.6 | 40.6 |
-| startup_overshoot, own row (V) | at most 1.95 | 1.801 | 1.802 | 1.801 | 1.802 |
+| startup (ns) | at most 500 | 71.4 | 109.7 | 104.1 | 40.9 |
+| startup_overshoot, own row (V) | at most 1.95 | 1.802 | 1.802 | 1.801 | 1.803 |
 | function_powerup (taps) | 40, tt only | 40 |  |  |  |
-| reg_phase_margin (deg) | at least 45 | 66.7 | 69.2 | 74.3 | 64.2 |
-| reg_gain_margin (dB) | at least 10 | 14.9 | 15.6 | 13.5 | 15.1 |
-| core_node_error, extracted core (LSB) | at most 0.25 | 0.238 | 0.248 | 0.217 | 0.208 |
+| reg_phase_margin (deg) | at least 45 | 67.0 | 69.7 | 74.6 | 64.4 |
+| reg_gain_margin (dB) | at least 10 | 14.8 | 15.5 | 13.4 | 15.1 |
+| core_node_error, signoff/wr_core.toml (LSB) | at most 0.25 | 0.176 | 0.174 | 0.157 | 0.187 |
+| spacing_sf_cold, signoff/wr_crossed.toml (LSB), pending | at most 0.25 | sf, -40 C: 0.424 | | | |
 
-Row spacing_mismatch is met. In the fixed-seed mismatch run of bench steady (20 samples at tt) the worst adjacent spacing lies from 0.198 to 0.358 LSB, against 0.249 to 0.454 LSB before and 8 of 20 samples over 0.4 LSB on the landed design. The ring's pull-down and the link inputs were sized for matching first, which took the node-level part from 0.096 to 0.058 LSB rms per adjacent pair. The tap cell's restoring inverter and true-path pull-down were then sized for matching within the same block current (runs/mismatch.md, sections 4 and 5), which brings a tap path to about 3.5 ps sigma on the true edge and 4.5 ps on the complement edge. That is short of the plan's 2.5 ps, because the replica's own share (2.4 to 2.9 ps) is set by its input load on the ring node. A first cut of that cell also put minimum-width devices on the edges that end a tap's high time, which left the taps more than half the period high and failed the test mode's run check at the 1.62 V corners. Those devices are back at their earlier sizes (Design failures, section 1, entries 10 and 11).
+Every bench of signoff/wiggle_ring.toml now simulates the drawn core: the core's layout key has parasitics "c", so the benches run Magic's capacitance-only extraction of build/gds/wr_core.gds, while the regulator, the tap cells and the test front end stay schematics. The core is drawn as four ring columns (rings 3, 0, 1 and 2 from the left) of five folded tiles, with straight horizontal resistors in bands under the tile rows and each resistor's far head under its node (layout/wr_core.tcl, picture in doc/wr_core.png). Its extraction carries about 10 fF on each ring node and about 3 fF on each link driver's output, and 0.52 pF of signal capacitance in all, against 13 to 15 fF and 8 to 11 fF in the quadrant floorplan it replaces. The ring stage is 1.25 times its size on a core with no wire (1.28/0.68 and 4.00/0.25), which keeps the ring at 252 MHz at ss_hot and the IP at 5.88 mW at tt. The closing links are a kind of their own with a weaker pull-up (0.42 um), which took ring 0 from 0.25 LSB late to within 0.08 LSB, and the links from ring 2 to ring 3, which cross the array, have 26 um resistors. The tap cell's true-path pull-down is 0.56 um long, which balances true and complement at tt on the extraction (runs/core_wire.md, section 5).
 
-The regulator drives its follower's gate through a PMOS source follower, with a resistor in series with a smaller Miller capacitor, and in bench regulator_loop the rail comes back within 5 mV 13 to 30 ns after a 0.5 mA step (reg_settle_ns). Bench supply_step measures from the first cycle on a settled rail, and fails unless that window holds the whole test window with a rising and a falling VIN edge inside it and two of each in all. Bench steady prints the rail's drift over its measured window (1.1 to 1.6 mV over the four corners) and the node-level error of the rising ring-node edges (0.060 to 0.196 LSB).
+On the drawn core the spacing row is met at tt only (0.199 LSB), and misses at ss_hot, ss_cold and ff_cold (0.301 to 0.348 LSB). The ring nodes sit 0.16 to 0.19 LSB from their places at every corner, following the layout's coupling pattern, and the tap cells' true-to-complement offset moves from +0.08 LSB hot to -0.14 LSB cold, because their replica was set for an unloaded node (Design failures, section 5, entry 18). The lock benches count a cycle as locked only when every spacing is within 0.25 LSB, so they give no figure at those three corners either, while at tt every start locks in 1 to 2 cycles. In the mismatch run 19 of the 20 samples are within 0.4 LSB and one reads 0.510 LSB (runs/mismatch.md, section 7). The rows spacing, spacing_mismatch, lock_inphase, lock_reversed and lock_random are therefore listed in signoff/pending with these figures. On the schematic core of commit ade5add, with no wire, every one of them was met.
 
-The core is drawn (layout/wr_core.tcl, picture in doc/wr_core.png) and passes DRC in KLayout and Magic, LVS, its own row core_node_error at the four corners and its planted fault (uneven node padding) in signoff/wr_core.toml. Its four rings sit in the quadrants of a square, each a column of five tiles, with every link and node padded to the longest of its kind. The script draws ring stages from 1.02 to 1.60 um (pull-down) by 2.90 to 4.80 um (pull-up) and the link drivers' sizes of the next resizing with no DRC error and an LVS match. The drawn core is not yet simulated in the IP's benches, and the pending row core_in_benches holds this. Its wiring puts 13 to 15 fF on each ring node and 8 to 11 fF on each link driver's output. Bench steady on its extraction ran at 244.1 MHz at tt with a spacing error of 0.605 LSB, and too slowly at ss_hot for its window. A ring stage 1.6 times wider meets the frequency row on the extraction (326.6 MHz at tt, 267.6 MHz at ss_hot) but draws 6.57 mW at tt, and the layout's coupling leaves its ring offsets near 0.18 LSB. The wire must come down, with every link of a kind coupled alike, before the ring is resized for it. runs/core_wire.md records these runs, and Design failures, section 5, the layouts tried.
+The regulator drives its follower's gate through a PMOS source follower, with a resistor in series with a smaller Miller capacitor, and in bench regulator_loop the rail comes back within 5 mV 12.8 to 29.7 ns after a 0.5 mA step (reg_settle_ns). Bench supply_step measures from the first cycle on a settled rail, and fails unless that window holds the whole test window with a rising and a falling VIN edge inside it and two of each in all. Its test runs WINDOW = 2 with REF_CLK at 50 MHz and TCK at 200 MHz. The benches feed the supplies through 1 nH and 0.2 ohm, with a 30 ohm loss resistor across each inductor. Power at ff_cold, which no row limits, is 7.54 mW.
 
-Each block's shortest bench was also run at seven crossed corners (skewed process at both temperature ends, fast and hot at the low supply, and the poly resistors against the transistors). With the tap cell as built, bench steady misses the spacing row at sf, -40 C (0.289 LSB against 0.25), which stands in signoff/pending as crossed_sf_cold, and every other crossed run is within its limits (runs/crossed_corners.md). The phase model, the jitter estimate, the logic bench, the reset test, the OpenROAD flow and the sampling skew are not built yet, so their rows are open too.
+Each block's shortest bench was run at seven crossed corners on the schematic core (runs/crossed_corners.md). The case that found a fault there, sf at -40 C, is now row spacing_sf_cold of signoff/wr_crossed.toml, on the drawn core, and is listed: the tap cell does not track a P/N skew at the cold end. The other crossed corners have not been run on the drawn core. The phase model, the jitter estimate, the logic bench, the reset test, the OpenROAD flow and the sampling skew are not built yet, so their rows are open too.
 
-The test read from SO in bench supply_step runs WINDOW = 2 with REF_CLK at 50 MHz and TCK at 200 MHz. Input power at tt is 5.72 mW, 0.12 mW over the 5.6 mW design budget, and runs/mismatch.md gives the share of each block. The benches feed the supplies through 1 nH and 0.2 ohm, with a 30 ohm loss resistor across each inductor.
+The whole `.ci/run` of commit f29032f took about 6440 s (107 minutes) and ended with exit code 2, and its longest runs were supply_step at 46 to 56 minutes, over the 30-minute run budget and the 65-minute plan (runs/ci.md, section 9). It failed because the lock rows were not yet on the pending list, and because the planted layout fault of signoff/wr_core.toml (then a 60 um detour) no longer moved the core row past its limit on the resized core. The later commits list the lock rows and lengthen the detour to 130 um, which scratch runs of bench core show caught (0.400 LSB at tt); they were not run through CI in this session.
 
 ## 2 Running it
 

@@ -86,3 +86,21 @@ The wall time of each bench's runs, taken from each run's deck and log times, is
 | wr_core | core, with its fault | 8 | not taken | about 3 |
 
 The longest run is supply_step at ff_cold, 60.9 minutes on the shared machine and 36 to 45 minutes in the run of section 7, over the 30-minute run budget. Its runs started 23 minutes into the spec check, after the steady and lock runs. The whole `.ci/run` took 5934 s (99 minutes) on the shared machine, over the plan's 65 minutes.
+
+## 9. Commit f29032f
+
+This commit puts the drawn core's extraction into every bench of signoff/wiggle_ring.toml. `.ci/run` ran on a clean clone with an empty HOME (and the machine's PATH, PDK_ROOT, PDK, FLOW_HOME and PYTHON_EXE), on this project's 8-core machine, from 10:33 (UTC, 2026-12-21). From 11:19 to 11:31 four scratch runs of bench core (the layout fault's size) shared the machine. The spec check of signoff/wiggle_ring.toml took 5379 s and ended ERROR: the three lock rows gave no value at ss_hot, ss_cold and ff_cold, and they were not on the pending list of that commit (the lock benches judge a cycle locked only when every spacing is within 0.25 LSB, which the drawn core's spacing at those corners is not). Every other failing row was on the list, and its faults check caught the planted closing-link fault (20 ordered taps, 333 s), so signoff/wiggle_ring.toml ended SIGNOFF FAIL on the lock rows alone. signoff/wr_core.toml passed DRC, LVS, PEX and the core row at the four corners (0.176, 0.174, 0.157 and 0.187 LSB, 185 s), but its faults check failed: the planted 60 um stage-wire detour moved no corner of the core row past 0.25 LSB on the resized core. signoff/wr_crossed.toml ended SIGNOFF OPEN (row spacing_sf_cold 0.424 LSB, on the pending list). The `.ci/run` ended at 12:21 with exit code 2 after about 6440 s; the make rule stopped before it printed its own time. The next commit lists the lock rows with their reason and lengthens the detour to 130 um, which read 0.400 LSB at tt and 0.327 LSB at ss_cold in scratch runs of bench core (Design failures, section 5, entry 20); it was not run through CI here.
+
+The wall time of each bench's runs, taken from each run's deck and log times, is given in the following table.
+
+| Configuration | Bench | Runs | CPU minutes | Longest run (min) |
+|---|---|---|---|---|
+| wiggle_ring | steady (4 corners and 20 samples) | 24 | 173 | 8.1 |
+| wiggle_ring | lock_inphase | 4 | 42 | 11.2 |
+| wiggle_ring | lock_reversed | 4 | 38 | 10.9 |
+| wiggle_ring | lock_random | 4 | 37 | 10.8 |
+| wiggle_ring | powerup | 4 | 111 | 30.1 |
+| wiggle_ring | regulator_loop | 4 | 29 | 8 |
+| wiggle_ring | supply_step | 4 | 203 | 56.3 |
+
+The spec check alone used about 633 CPU minutes, against about 560 in section 8, because bench steady needs a longer span for the slower ring on the extraction and every run shared the machine with seven others. supply_step took 46 to 56 minutes a run even at trtol 7 (Design failures, section 4, entry 10), and its runs began 34 minutes into the spec check, after the steady and lock runs. The longest run is over the 30-minute budget, and the whole `.ci/run` is over the 65-minute plan.

@@ -66,4 +66,4 @@ At sf, -40 C the spacing error of 0.289 LSB exceeds the specification's 0.25 LSB
 
 ## Drawn core
 
-The case that found a fault is now a row of the project's configuration signoff/wr_crossed.toml: bench steady at sf, -40 C, 1.98 V and 3.6 V, on the drawn core's extraction, at most 0.25 LSB (row spacing_sf_cold), which CI runs. On the extraction, with the ring stage at 1.30 times and the tap cell's true-path pull-down at 0.56 um, it read 0.448 LSB with a true-to-complement offset of -0.281 LSB (runs/core_wire.md, section 5), and it is listed in signoff/pending. The seven crossed corners were not run again on the extraction; `make crossed` now sweeps them on it.
+The case that found a fault is now a row of the project's configuration signoff/wr_crossed.toml: bench steady at sf, -40 C, 1.98 V and 3.6 V, on the drawn core's extraction, at most 0.25 LSB (row spacing_sf_cold), which CI runs. On the extraction, with the ring stage at 1.30 times and the tap cell's true-path pull-down at 0.56 um, it read 0.448 LSB with a true-to-complement offset of -0.281 LSB (runs/core_wire.md, section 5), and in the CI run of commit f29032f, with the ring stage at 1.25 times, it read 0.424 LSB with an offset of -0.266 LSB (runs/ci.md, section 9). It is listed in signoff/pending. The seven crossed corners were not run again on the extraction; `make crossed` now sweeps them on it.
