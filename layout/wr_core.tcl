@@ -418,10 +418,18 @@ proc draw_dummy {cell} {
 set fold  {0 4 1 3 2}
 set order {3 0 1 2}
 set dummy_width [draw_dummy dummy]
-foreach ring {0 1 2 3} main {wr_core_invert wr_core_invert wr_core_invert wr_core_close} \
-        skip {wr_core_follow wr_core_follow wr_core_invert wr_core_invert} \
-        flip {0 1 1 0} split {{} {} {skip 3} {main 2 skip 3}} {
-    dict set tile_pins $ring [draw_tile tile$ring $main $skip $flip $split]
+# each tile draws the kinds of link that the netlist gives its ring
+proc link_kind {prefix ring} {
+    set kind [dict get $::instances ${prefix}${ring}0 type]
+    foreach stage {1 2 3 4} {
+        if {[dict get $::instances ${prefix}${ring}$stage type] ne $kind} {
+            error "links ${prefix}${ring}* are not all of one kind"
+        }
+    }
+    return $kind
+}
+foreach ring {0 1 2 3} flip {0 1 1 0} split {{} {} {skip 3} {main 2 skip 3}} {
+    dict set tile_pins $ring [draw_tile tile$ring [link_kind xm $ring] [link_kind xk $ring] $flip $split]
 }
 
 set column_pitch 22.0
