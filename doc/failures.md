@@ -74,5 +74,5 @@ Each entry is a design failure met while building the IP, with its cause and its
 16. Ring 0 stayed about 0.16 LSB late on that extraction even with every link driver's output loaded alike (grounded capacitors in a scratch copy). A stronger closing-link driver made it worse (0.234 and 0.275 LSB at 1.5 and 2 times the pull-up), and a weaker one cured most of it: with the closing links' pull-up at 0.42 um in a subcircuit of their own, ring 0 came within 0.07 LSB (runs/core_wire.md, section 5). The links from ring 2 to ring 3, which carry the crossing wire, then left ring 3 0.10 LSB late, and 26 um resistors in those links in place of 18 um took it to 0.03. A 22 um resistor there made the script short five driver outputs together, which only LVS found; the script has no check of its own against a near head landing on another link's stub.
 17. The ring stage needed 1.3 times its schematic-only width to stay above 240 MHz at ss_hot on the extraction. At 1.45 times, with the link pull-ups at 1.60 um, bench steady drew 6.519 mW at tt. At 1.30 times, with the link pull-ups back at 1.26 um and the invert links' middle pull-up at 0.84 um, it drew 5.976 mW at 316.9 MHz. The core's current is close to proportional to its frequency (a switched capacitance of about 2.1 pF, 0.52 pF of it wire), so the power row allows no wider ring with this tile. The ring stage was then set at 1.25 times (1.28/0.68 and 4.00/0.25), which draws 5.879 mW at 310.1 MHz at tt and runs at 252.2 MHz at ss_hot.
 18. On the drawn core the spacing row is met at tt only. With the tap cell's true-path pull-down lengthened to 0.56 um to balance true and complement at tt, bench steady reads 0.199, 0.301, 0.348 and 0.308 LSB at tt, ss_hot, ss_cold and ff_cold (scratch runs of the committed sizes). Two causes add. The ring nodes sit 0.16 to 0.19 LSB from their places at every corner, with ring 2 about 0.12 LSB early and the nodes within a ring spread by up to 0.14 LSB, which follows the layout's coupling pattern (the fold's one-row and two-row stage wires and the climbing links) and not the grounded load. And the true-to-complement offset, near 0 at tt, moves to +0.08 LSB at ss_hot and -0.14 LSB at both cold corners: the replica at the head of the tap cell was set to track the duty of an unloaded ring node, and the loaded node's duty drifts differently with temperature. A closer tile, stage wires alike in coupling as well as length, and a replica retuned to the loaded node are the next steps.
-19. The closing-link fault no longer applied once the closing links became a subcircuit of their own, because its hunk edited lines that had changed, and once the benches simulated the extraction a schematic patch changed nothing simulated in any case. It now patches the layout script and the schematic alike. Drawing ring 3's main link as an inverting link then stopped the script with 'key "main.out" not known', because only a moved pass gate got pins; a moved middle element of either kind now does. An mcon painted over a generated device's gate contact partly overlapped the device's own contact and failed Magic's DRC (it can't abut or partly overlap between subcells), so the wire to that gate uses the contact's own metal1.
+19. The closing-link fault no longer applied once the closing links became a subcircuit of their own, because its hunk edited lines that had changed, and once the benches simulated the extraction a schematic patch changed nothing simulated in any case. It now patches the layout script and the schematic alike. Drawing ring 3's main link as an inverting link then stopped the script with 'key "main.out" not known', because only a moved pass gate got pins; a moved middle element of either kind now does. An mcon painted over a generated device's gate contact partly overlapped the device's own contact and failed Magic's DRC (it can't abut or partly overlap between subcells), so the wire to that gate uses the contact's own metal1. The script then took each ring's link kinds from its own list while it took every link's nodes from the netlist, so the fault had to patch both files; it now reads the kinds from the netlist too, stops if a ring's five links are not of one kind, and the fault patches the schematic alone (the faulted GDS is the same shape for shape).
 20. On the resized core the planted layout fault, a 60 um detour on the stage wire into n0_0, added 2.2 fF to that node and moved the core row from 0.176 to 0.182 LSB at tt (0.162 at ss_cold), so the faults check could not have caught it. The detour is now 130 um, which adds 7.5 fF (19.3 fF on n0_0 against 10.5 to 11.8 on the others) and reads 0.400 LSB at tt and 0.327 LSB at ss_cold, with DRC and LVS still passing.
