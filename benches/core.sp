@@ -94,7 +94,7 @@ xip vring vss core_loaded
 .include benches/starts/ring_noise.inc
 .include benches/starts/near.inc
 
-.tran 5p 120n 0 10p
+.tran 5p 120n 0 20p
 
 .control
 * Stop once node n0_0 has risen 13 times, so fast corners end early. The stop

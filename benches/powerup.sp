@@ -21,7 +21,7 @@ xip vin vref vss
 
 .include benches/include/save_taps.inc
 .save v(xip.vring)
-.tran 5p 450n 0 10p
+.tran 5p 450n 0 20p
 
 .control
 run

@@ -58,7 +58,7 @@ set vrail_high = 1.836
 set vrail_low  = 1.764
 
 alter vrailset dc = $vrail_high
-tran 10p 50n
+tran 20p 50n
 let start = -1
 let stop  = -1
 meas tran start when v(n0_0)=0.918 rise=4
@@ -72,7 +72,7 @@ meas tran iring_high avg i(vsense) from=$&start to=$&stop
 set iring_high = $&iring_high
 
 alter vrailset dc = $vrail_low
-tran 10p 50n
+tran 20p 50n
 let start = -1
 let stop  = -1
 meas tran start when v(n0_0)=0.882 rise=4

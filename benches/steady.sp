@@ -2,7 +2,7 @@ wiggle-ring steady bench: frequency, spacing, order and power near lock
 * ------------------------------------------------------------------------------
 * steady.sp      steady-state figures with the test logic idle
 * ------------------------------------------------------------------------------
-* Starts near the wanted mode, settles 14 cycles and measures the next 16
+* Starts near the wanted mode, settles 10 cycles and measures the next 16
 * (python3 -m edgetiming steady reads steady.raw).
 
 vvin vin_source 0 {vin}
@@ -18,13 +18,15 @@ xip vin vref vss
 .include benches/starts/ring_noise.inc
 .include benches/starts/near.inc
 
-.tran 5p 150n 0 10p
+.tran 5p 120n 0 20p
 
 .control
-* Stop once tap 0 has risen 32 times, checked every 2.5 ns from 60 ns on,
+* Stop once tap 0 has risen 28 times, checked every 2.5 ns from 55 ns on,
 * so no corner runs much past the last edge that the figures use. The
-* stops are made before the saves, so they are debug entries 1 to 36, and
+* stops are made before the saves, so they are debug entries 1 to 26, and
 * deleting one leaves the save list as it is.
+stop when time > 55n
+stop when time > 57.5n
 stop when time > 60n
 stop when time > 62.5n
 stop when time > 65n
@@ -49,18 +51,6 @@ stop when time > 110n
 stop when time > 112.5n
 stop when time > 115n
 stop when time > 117.5n
-stop when time > 120n
-stop when time > 122.5n
-stop when time > 125n
-stop when time > 127.5n
-stop when time > 130n
-stop when time > 132.5n
-stop when time > 135n
-stop when time > 137.5n
-stop when time > 140n
-stop when time > 142.5n
-stop when time > 145n
-stop when time > 147.5n
 save v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9)
 save v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) v(tap15) v(tap16) v(tap17) v(tap18)
 save v(tap19) v(tap20) v(tap21) v(tap22) v(tap23) v(tap24) v(tap25) v(tap26) v(tap27)
@@ -71,12 +61,12 @@ save v(xip.n1_2) v(xip.n1_3) v(xip.n1_4) v(xip.n2_0) v(xip.n2_1) v(xip.n2_2) v(x
 save v(xip.n2_4) v(xip.n3_0) v(xip.n3_1) v(xip.n3_2) v(xip.n3_3) v(xip.n3_4)
 run
 let edge_last = -1
-meas tran edge_last when v(tap0)=0.9 rise=32
+meas tran edge_last when v(tap0)=0.9 rise=28
 let stop_number = 1
-while edge_last < 0 and stop_number <= 36
+while edge_last < 0 and stop_number <= 26
   delete $&stop_number
   resume
-  meas tran edge_last when v(tap0)=0.9 rise=32
+  meas tran edge_last when v(tap0)=0.9 rise=28
   let stop_number = stop_number + 1
 end
 write steady.raw

@@ -48,7 +48,7 @@ cdone done vss 100f
 
 .include benches/include/save_taps.inc
 .save v(so) v(tck) v(done) v(xip.xclock.vring) v(xip.en) v(vin_source)
-.tran 5p 255n 0 10p
+.tran 5p 255n 0 20p
 
 .control
 * The XSPICE bridges make ngspice cut trtol from 7 to 1 for the whole

@@ -22,7 +22,7 @@ from .raw import RawError, transient
 from .shift import decode, expected_count, read_word, word_ok
 
 TAP_LEVEL = 0.9
-SETTLE_CYCLES = 14
+SETTLE_CYCLES = 10
 MEASURE_CYCLES = 16
 RAIL_BAND_V = 2e-3
 NODE_LEVEL = 0.9

@@ -23,11 +23,16 @@ EDGE_DEG = 54.0
 STAGE_DEG = 216.0
 RANDOM_SEED = 20261219
 
-# trrandom sigma of each ring node's noise current, in amperes: a ring stage
-# gives 3.7e-24 A^2/Hz at its switching point (.noise, tt), and sqrt(S / 2 step)
-# holds that density up to 5 GHz
-NOISE_SIGMA = 0.136e-6
-NOISE_STEP = 100e-12
+# Seeded noise current at each ring node: a ring stage gives 3.7e-24 A^2/Hz
+# at its switching point (.noise, tt), held up to 5 GHz by a sum of sine
+# currents, one at a random frequency in each of NOISE_TONES equal bands with
+# a random phase. A trrandom source would hold each value for a step, and
+# ngspice restarts its integration at every step with a 1 ps time step, which
+# cost 38% of every bench's time points.
+NOISE_DENSITY = 3.7e-24
+NOISE_BANDWIDTH = 5e9
+NOISE_TONES = 32
+NOISE_SEED = 20261221
 
 # the ring nodes inside the benches' IP instance
 INSTANCES = {"": "xip", "_top": "xip.xclock"}
@@ -81,16 +86,37 @@ def ic_text(name, offsets, instance="xip"):
     return "\n".join(lines) + "\n"
 
 
-def noise_text(name, instance):
-    lines = [
-        f"* {name}.inc      seeded device noise at the ring nodes (generated)",
-        "* Written by python3 -m edgetiming.starts; edit the generator, not this file.",
-        f"* gaussian current, sigma {NOISE_SIGMA:g} A, new value every {NOISE_STEP:g} s",
-    ]
+def noise_tones(seed=NOISE_SEED, density=NOISE_DENSITY, bandwidth=NOISE_BANDWIDTH,
+                tones=NOISE_TONES):
+    """Amplitude, and frequency and phase of each tone, for every ring node.
+
+    Each tone carries density * bandwidth / tones of the power, so the sum
+    has the variance of white noise of that density in that band.
+    """
+    generator = np.random.default_rng(seed)
+    amplitude = np.sqrt(2.0 * density * bandwidth / tones)
+    band = bandwidth / tones
+    table = {}
     for ring in range(RINGS):
         for node in range(STAGES):
-            lines.append(f"inoise{ring}_{node} vss {instance}.n{ring}_{node} dc 0 "
-                         f"trrandom(2 {NOISE_STEP:g} 0 {NOISE_SIGMA:g} 0)")
+            frequency = (np.arange(tones) + generator.uniform(0, 1, tones)) * band
+            phase = generator.uniform(0, 360, tones)
+            table[(ring, node)] = list(zip(frequency, phase))
+    return amplitude, table
+
+
+def noise_text(name, instance):
+    amplitude, table = noise_tones()
+    lines = [
+        f"* {name}.inc      seeded noise currents at the ring nodes (generated)",
+        "* Written by python3 -m edgetiming.starts; edit the generator, not this file.",
+        f"* {NOISE_DENSITY:g} A^2/Hz up to {NOISE_BANDWIDTH:g} Hz as {NOISE_TONES} sine "
+        f"currents a node, {amplitude:.4g} A each",
+    ]
+    for (ring, node), tones in table.items():
+        for tone, (frequency, phase) in enumerate(tones):
+            lines.append(f"inoise{ring}_{node}_{tone} vss {instance}.n{ring}_{node} "
+                         f"sin(0 {amplitude:.4g} {frequency:.6g} 0 0 {phase:.2f})")
     return "\n".join(lines) + "\n"
 
 

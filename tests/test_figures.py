@@ -276,6 +276,25 @@ def test_random_start_is_repeatable():
     assert starts.random_offsets(1) != starts.random_offsets(2)
 
 
+def test_noise_tones_carry_the_density_over_the_band():
+    amplitude, table = starts.noise_tones(density=2e-24, bandwidth=4e9, tones=16)
+    assert 16 * amplitude**2 / 2 == pytest.approx(2e-24 * 4e9)
+    assert len(table) == 20
+    for tones in table.values():
+        frequencies = np.array([frequency for frequency, _ in tones])
+        band = np.floor(frequencies / (4e9 / 16))
+        assert list(band) == list(range(16))
+
+
+def test_noise_tones_are_seeded_and_differ_between_nodes():
+    _, first = starts.noise_tones()
+    _, again = starts.noise_tones()
+    assert first == again
+    assert first[(0, 0)] != first[(0, 1)]
+    _, other = starts.noise_tones(seed=1)
+    assert other[(0, 0)] != first[(0, 0)]
+
+
 def test_cosim_window_is_read_from_the_cosimulation_top():
     assert figures.cosim_window() >= 1
 

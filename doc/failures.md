@@ -53,6 +53,9 @@ Each entry is a design failure met while building the IP, with its cause and its
 10. Bench supply_step ran at trtol 1, because XSPICE cuts trtol from 7 to 1 for the whole circuit whenever a bridge is present. `set xtrtol=7` restores the value of the other benches, which took 12 to 14% off its CPU time with the same figures (1.173 against 1.174% at tt, 1.203% at ss_hot).
 11. Every bench's time step is set by the 10 ps maximum step and the 100 ps steps of the seeded noise, at a steady 13.1 time points per 100 ps, so a run's CPU time is its simulated span times the circuit's cost. A 20 ps maximum step saved 25 to 37% but moved the period by 0.2% and multiplied the cycle-to-cycle spacing sigma by four, and a 300 ns power-up moved start_ns earlier, because the rail still creeps after 275 ns; neither was taken. Bench steady now stops within 2.5 ns of the edge that ends its window.
 12. On the drawn core's extraction bench steady needs about 1.4 times the CPU time of the schematic, all of it from the longer span of the slower ring, since a time point costs about the same. Its span was raised from 130 to 150 ns so that ss_hot (about 252 MHz) has its 32 rising edges of tap 0.
+13. Every bench spent about 38% of its time points on the seeded noise. ngspice puts a breakpoint at each 100 ps step of a trrandom source and restarts its integration there with a 1 ps step, so 5 of the 13 points in every 100 ps came from the noise steps (bench steady at tt on the extraction of commit ce21cb1). The noise is now a sum of 32 sine currents at each ring node, one at a random frequency in each 156 MHz band up to 5 GHz with a random phase, of the same density (3.7e-24 A^2/Hz), and it sets no breakpoint. With the noise steps gone, the 20 ps maximum step of entry 11 was tried again. Bench steady at tt then read 309.8 MHz, 0.1984 LSB and 5.878 mW against 310.1 MHz, 0.1988 LSB and 5.878 mW with trrandom noise and a 10 ps step, in 48% of the Newton iterations, and the node error moved from 0.181 to 0.183 LSB. Every change is within the simulator's own error of 0.003 LSB or under 0.1% of a frequency. The cycle-to-cycle spacing sigma, an information figure, rose from 0.0024 to 0.0069 LSB, which is the interpolation error of edges sampled every 20 ps, and the 16-cycle mean that the spacing row takes cuts it to about 0.002 LSB. A 30 ns piece of supply_step took 51% of the iterations. Every bench now runs with the sine noise and a 20 ps maximum step. Device bypass (option bypass=1) took off another 22% but moved the power at tt from 5.878 to 5.99 mW and the rail drift over the window from 0.6 to 2.9 mV, so it was not taken.
+14. Bench steady settled 14 cycles before its 16 measured cycles. From the near start the spacing settles within the first cycle, but the rail sags about 11 mV when the rings start and recovers with a time constant of about 20 ns, and that moves the frequency and the power. Against 14 cycles, settling 10 moves the frequency by -0.03% and the power by +0.1% at tt (5.8845 against 5.8785 mW), and settling 8 moves the power by +0.24%. The bench now settles 10 cycles.
+15. The lock benches ran a fixed 40 cycles, which confirm a lock only up to about cycle 7, so a start that leaves its unstable solution slowly would have printed no figure. They now stop every 10 ns from 90 ns and write the run so far, and the edge code (python3 -m edgetiming.lockstate) tells the deck whether a lock has its 30 confirming cycles or the run holds 60 whole cycles. The deck ends the run there or runs on to the next stop. A start that locks in one or two cycles now ends after about 33 cycles, and a lock is confirmed up to about cycle 26.
 
 ## 5. Layout
 
