@@ -104,3 +104,20 @@ The wall time of each bench's runs, taken from each run's deck and log times, is
 | wiggle_ring | supply_step | 4 | 203 | 56.3 |
 
 The spec check alone used about 633 CPU minutes, against about 560 in section 8, because bench steady needs a longer span for the slower ring on the extraction and every run shared the machine with seven others. supply_step took 46 to 56 minutes a run even at trtol 7 (Design failures, section 4, entry 10), and its runs began 34 minutes into the spec check, after the steady and lock runs. The longest run is over the 30-minute budget, and the whole `.ci/run` is over the 65-minute plan.
+
+## 10. Bench run times after the CPU cuts
+
+The benches were cut for CPU time in commit d49dda4 (Design failures, section 4, entries 13 to 15): sine noise currents in place of trrandom steps, a 20 ps maximum step, ten settling cycles in bench steady, and lock benches that end once a lock is confirmed. Each bench was run once at tt with `signoff sim ... --corner tt --samples 0` before (commit 90cc25c, six runs at once) and after (three to four runs at once, beside other simulations of up to four more processes) on this project's 8-core machine. The times are wall times of single-threaded runs, from each run's deck and log times.
+
+| Bench | Before (s) | After (s) | Figures after, at tt (before) |
+|---|---|---|---|
+| supply_step | 1507 | 1010 | 1.260% (1.255%), test_ok 1 (1) |
+| powerup | 604 | 491 | start 71.29 ns (71.36), peak 1.802 V (1.802), 40 locked taps (40) |
+| lock_inphase | 274 | 144 | 2 cycles (2) |
+| lock_reversed | not run | 146 | 1 cycle |
+| lock_random | not run | 142 | 1 cycle |
+| steady | 192 | 108 | 309.6 MHz (310.1), 0.1975 LSB (0.1988), 5.882 mW (5.879) |
+| regulator_loop | 190 | 187 | 67.0 degrees (67.0), 14.8 dB (14.8) |
+| core (signoff/wr_core.toml) | 68 | 57 | 0.178 LSB (0.176), 309.5 MHz (309.8) |
+
+Every bench but regulator_loop, whose time is mostly its AC runs, takes 20 to 47% less. The expansion of the netlist costs about 20 s of every steady run and about 140 s of every supply_step run before the first time point, because ngspice's subcircuit expansion grows faster than the device count (2300 devices in supply_step against 820 in steady). At ss_hot and ff_cold, bench steady took 102 and 100 s and bench lock_inphase 228 and 144 s; the lock runs there go to their 60 cycles, because no cycle is locked on the drawn core at those corners (signoff/pending). From these times the spec check of signoff/wiggle_ring.toml should need about 190 CPU minutes, with supply_step the longest run at about 17 minutes. The whole `.ci/run` has not been run on this commit.
