@@ -15,7 +15,7 @@ LOGIC_KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_
 YOSYS           ?= yosys
 IVERILOG        ?= iverilog
 
-LOGIC_CELLS     := buf_1 clkbuf_2 clkbuf_4 dlclkp_1 dlclkp_4 dfxtp_1 dfxbp_1
+LOGIC_CELLS     := buf_1 clkbuf_2 clkbuf_4 dlclkp_1 dlclkp_4 dfxtp_1 dfrbp_1
 
 FRONT_SPICE     := $(LOGIC_ROOT)/cells/wr_test_front.spice
 FRONT_PORTS     := vddl vss $(addprefix tap,$(shell seq 0 39)) ref_clk en \

@@ -6,8 +6,8 @@
 
 .subckt wr_test_front vddl vss tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 ref_clk en smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 smp8 smp9 smp10 smp11 smp12 smp13 smp14 smp15 smp16 smp17 smp18 smp19 smp20 smp21 smp22 smp23 smp24 smp25 smp26 smp27 smp28 smp29 smp30 smp31 smp32 smp33 smp34 smp35 smp36 smp37 smp38 smp39 div4
 X0 quarter vss vss vddl vddl div4 sky130_fd_sc_hd__clkbuf_2
-X1 half quarter_n vss vss vddl vddl quarter quarter_n sky130_fd_sc_hd__dfxbp_1
-X2 prescale_clock half_n vss vss vddl vddl half half_n sky130_fd_sc_hd__dfxbp_1
+X1 half quarter_n en vss vss vddl vddl quarter quarter_n sky130_fd_sc_hd__dfrbp_1
+X2 prescale_clock half_n en vss vss vddl vddl half half_n sky130_fd_sc_hd__dfrbp_1
 X3 tap_twin_0 en vss vss vddl vddl prescale_clock sky130_fd_sc_hd__dlclkp_1
 X4 sample_clock_4 tap_buffered_39 vss vss vddl vddl smp39 sky130_fd_sc_hd__dfxtp_1
 X5 sample_clock_4 tap_buffered_38 vss vss vddl vddl smp38 sky130_fd_sc_hd__dfxtp_1

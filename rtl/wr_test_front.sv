@@ -49,8 +49,10 @@ module wr_test_front (
 
     // Every buffered tap drives a flop and one more buffer. Only the
     // second buffer of tap 0 is used (it clocks the prescaler), and
-    // the others load their taps alike, so that no tap is late.
+    // the others load their taps alike, so that no tap is late. Keep
+    // stops synthesis from removing the unloaded ones.
     for (genvar i = 0; i < TAPS; i++) begin : twin_stage
+        (* keep *)
         sky130_fd_sc_hd__buf_1 twin (
             `WR_POWER
             .A (tap_buffered[i]),
@@ -107,21 +109,26 @@ module wr_test_front (
         .GCLK (prescale_clock)
     );
 
-    // ripple of two toggle flops
-    sky130_fd_sc_hd__dfxbp_1 half_stage (
+    // Ripple of two toggle flops, held clear while EN is low so that
+    // DIV4 is known from power-up. EN releases them asynchronously to
+    // tap 0, which can lose the first toggle. The prescaler's phase is
+    // free in any case, and the window opens a REF_CLK cycle later.
+    sky130_fd_sc_hd__dfrbp_1 half_stage (
         `WR_POWER
-        .CLK (prescale_clock),
-        .D   (half_n),
-        .Q   (half),
-        .Q_N (half_n)
+        .CLK     (prescale_clock),
+        .D       (half_n),
+        .RESET_B (en),
+        .Q       (half),
+        .Q_N     (half_n)
     );
 
-    sky130_fd_sc_hd__dfxbp_1 quarter_stage (
+    sky130_fd_sc_hd__dfrbp_1 quarter_stage (
         `WR_POWER
-        .CLK (half),
-        .D   (quarter_n),
-        .Q   (quarter),
-        .Q_N (quarter_n)
+        .CLK     (half),
+        .D       (quarter_n),
+        .RESET_B (en),
+        .Q       (quarter),
+        .Q_N     (quarter_n)
     );
 
     sky130_fd_sc_hd__clkbuf_2 div4_driver (
