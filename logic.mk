@@ -109,3 +109,85 @@ $(COSIM_VVP): $(LOGIC_RTL)/wr_test_ctrl_cosim.sv $(LOGIC_RTL)/wr_test_ctrl.sv | 
 
 $(LOGIC_BUILD):
 	mkdir -p $@
+
+# ==================================================================
+# Self-checking bench in Verilator
+# ==================================================================
+
+LOGIC_KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+LOGIC_BENCH_DIR   := $(LOGIC_ROOT)/benches/logic
+LOGIC_OUT         ?= $(LOGIC_BUILD)/bench
+LOGIC_SOURCES     := $(LOGIC_RTL)/wr_test_logic.sv $(LOGIC_RTL)/wr_test_front.sv $(LOGIC_RTL)/wr_test_ctrl.sv
+VERILATOR         ?= verilator
+
+# The kit's cells are built as functional models without delays, and
+# their own lint warnings are not ours. The two include guards keep
+# the kit's flop and latch tables out, and kit_primitives.sv stands in.
+VERILATOR_FLAGS := --cc --exe --build -j 1 --x-assign unique --x-initial unique \
+                   -DFUNCTIONAL -DUNIT_DELAY= --timescale-override 1ps/1fs \
+                   -DSKY130_FD_SC_HD__UDP_DFF_P_V -DSKY130_FD_SC_HD__UDP_DFF_PR_V \
+                   -DSKY130_FD_SC_HD__UDP_DLATCH_P_V \
+                   -Wno-fatal -Wno-lint -Wno-style -CFLAGS -O1 --top-module wr_logic_bench_top
+LOGIC_BENCH_FILES := $(LOGIC_BENCH_DIR)/kit_primitives.sv $(LOGIC_BENCH_DIR)/wr_logic_bench_top.sv \
+                     $(LOGIC_BENCH_DIR)/wr_logic_bench.cpp
+
+.PHONY: logic-check logic-bench
+
+# both runs of bench logic, into LOGIC_OUT
+logic-check: logic-bench logic-reset
+
+logic-bench: $(LOGIC_OUT)/bench.log
+
+$(LOGIC_OUT)/bench.log: $(LOGIC_OUT)/wr_logic_bench
+	$< > $@.tmp
+	mv $@.tmp $@
+
+$(LOGIC_OUT)/wr_logic_bench: $(LOGIC_SOURCES) $(LOGIC_BENCH_FILES) $(LOGIC_ROOT)/logic.mk
+	mkdir -p $(LOGIC_OUT)
+	$(VERILATOR) $(VERILATOR_FLAGS) --Mdir $(LOGIC_OUT)/verilated -o $@ \
+	    $(LOGIC_KIT_VERILOG)/primitives.v $(LOGIC_KIT_VERILOG)/sky130_fd_sc_hd.v \
+	    $(LOGIC_SOURCES) $(LOGIC_BENCH_FILES) \
+	    > $(LOGIC_OUT)/verilator.log 2>&1 || { tail -40 $(LOGIC_OUT)/verilator.log; exit 1; }
+
+# ==================================================================
+# Reset test in Icarus
+# ==================================================================
+
+LOGIC_LIB_TT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+RESET_TEST   := $(LOGIC_BENCH_DIR)/wr_reset_test.sv
+RESET_KIT    := $(LOGIC_KIT_VERILOG)/primitives.v $(LOGIC_KIT_VERILOG)/sky130_fd_sc_hd.v
+
+.PHONY: logic-reset
+
+logic-reset: $(LOGIC_OUT)/reset.log
+
+$(LOGIC_OUT)/reset.log: $(LOGIC_OUT)/reset_netlist.vvp $(LOGIC_OUT)/reset_rtl.vvp
+	{ vvp -n $(LOGIC_OUT)/reset_netlist.vvp && vvp -n $(LOGIC_OUT)/reset_rtl.vvp; } > $@.tmp
+	mv $@.tmp $@
+
+# Gate netlist of the whole block, kit cells throughout. The low-power
+# cells are left out as the flow leaves them out.
+$(LOGIC_OUT)/wr_test_logic_gates.v: $(LOGIC_SOURCES) $(LOGIC_ROOT)/logic.mk
+	mkdir -p $(LOGIC_OUT)
+	TMPDIR=/tmp $(YOSYS) -q -l $(LOGIC_OUT)/gates.yosys.log -p " \
+	    read_liberty -lib $(LOGIC_LIB_TT); \
+	    read_slang $(LOGIC_SOURCES) --top wr_test_logic; \
+	    synth -top wr_test_logic -flatten; \
+	    dfflibmap -liberty $(LOGIC_LIB_TT) -dont_use *lpflow*; \
+	    abc -liberty $(LOGIC_LIB_TT) -dont_use *lpflow*; \
+	    hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+	    opt_clean; \
+	    check -assert; \
+	    write_verilog -noattr $@"
+
+$(LOGIC_OUT)/reset_netlist.vvp: $(RESET_TEST) $(LOGIC_OUT)/wr_test_logic_gates.v
+	$(IVERILOG) -g2012 -Wno-timescale -DFUNCTIONAL -DUNIT_DELAY= -s wr_reset_test -o $@ \
+	    $(RESET_TEST) $(LOGIC_OUT)/wr_test_logic_gates.v $(RESET_KIT) > $@.log 2>&1 \
+	    || { cat $@.log; exit 1; }
+
+$(LOGIC_OUT)/reset_rtl.vvp: $(RESET_TEST) $(LOGIC_SOURCES) $(LOGIC_ROOT)/logic.mk
+	mkdir -p $(LOGIC_OUT)
+	$(IVERILOG) -g2012 -Wno-timescale -DFUNCTIONAL -DUNIT_DELAY= -DRTL -s wr_reset_test -o $@ \
+	    $(RESET_TEST) $(LOGIC_SOURCES) $(RESET_KIT) > $@.log 2>&1 \
+	    || { cat $@.log; exit 1; }
+
