@@ -191,3 +191,11 @@ $(LOGIC_OUT)/reset_rtl.vvp: $(RESET_TEST) $(LOGIC_SOURCES) $(LOGIC_ROOT)/logic.m
 	    $(RESET_TEST) $(LOGIC_SOURCES) $(RESET_KIT) > $@.log 2>&1 \
 	    || { cat $@.log; exit 1; }
 
+# ==================================================================
+# Stock OpenROAD flow
+# ==================================================================
+
+.PHONY: logic-flow
+
+logic-flow:
+	$(LOGIC_ROOT)/flow/run_flow.sh
