@@ -68,15 +68,15 @@ struct Glitch {
 };
 
 struct Ring {
-    bool                    running = true;
-    double                  period  = ring_period(400);
-    double                  duty    = 0.5;
-    double                  origin  = 0;
+    bool                     running = true;
+    double                   period  = ring_period(400);
+    double                   duty    = 0.5;
+    double                   origin  = 0;
     std::array<double, TAPS> shift{};
-    std::array<int, TAPS>   phase{};
-    std::array<int, TAPS>   held{};
-    uint64_t                stopped_word = 0;
-    std::vector<Glitch>     glitches;
+    std::array<int, TAPS>    phase{};
+    std::array<int, TAPS>    held{};
+    uint64_t                 stopped_word = 0;
+    std::vector<Glitch>      glitches;
 
     Ring() {
         for (int j = 0; j < TAPS; j++) {
@@ -207,10 +207,10 @@ Expectation expect(const Ring& ring, Time first, Time period, Time test_rise) {
 // ==================================================================
 
 struct Clock {
-    Time    period = 20 * NS;  // a multiple of 4 fs
-    Time    first  = 1;        // odd
-    Time    next   = 1;
-    int     level  = 0;
+    Time period = 20 * NS;  // a multiple of 4 fs
+    Time first  = 1;        // odd
+    Time next   = 1;
+    int  level  = 0;
 
     void start(Time now, Time new_period) {
         period = new_period;
