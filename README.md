@@ -44,13 +44,15 @@ On the drawn core the spacing row is met at tt only (0.199 LSB), and misses at s
 
 The regulator drives its follower's gate through a PMOS source follower, with a resistor in series with a smaller Miller capacitor, and in bench regulator_loop the rail comes back within 5 mV 12.8 to 29.7 ns after a 0.5 mA step (reg_settle_ns). Bench supply_step measures from the first cycle on a settled rail, and fails unless that window holds the whole test window with a rising and a falling VIN edge inside it and two of each in all. Its test runs WINDOW = 2 with REF_CLK at 50 MHz and TCK at 200 MHz. The benches feed the supplies through 1 nH and 0.2 ohm, with a 30 ohm loss resistor across each inductor. Power at ff_cold, which no row limits, is 7.54 mW.
 
-Each block's shortest bench was run at seven crossed corners on the schematic core (runs/crossed_corners.md). The case that found a fault there, sf at -40 C, is now row spacing_sf_cold of signoff/wr_crossed.toml, on the drawn core, and is listed: the tap cell does not track a P/N skew at the cold end. The other crossed corners have not been run on the drawn core. The phase model, the jitter estimate, the logic bench, the reset test, the OpenROAD flow and the sampling skew are not built yet, so their rows are open too.
+Each block's shortest bench was run at seven crossed corners on the schematic core (runs/crossed_corners.md). The case that found a fault there, sf at -40 C, is now row spacing_sf_cold of signoff/wr_crossed.toml, on the drawn core, and is listed: the tap cell does not track a P/N skew at the cold end. The other crossed corners have not been run on the drawn core. The phase model and the jitter estimate are not built yet, so their rows are open too.
+
+The test logic has bench logic, a self-checking Verilator bench of the whole test mode with its 1024-cycle window around a reference model, and a reset test in Icarus on the gate netlist and the RTL. Bench flow runs the kit's stock OpenROAD flow on the front end and controller as one block, wr_test_logic, and reads its slack, routing violations and sampling spread at the slow and fast corners. In single runs of both benches (runs/logic.md) the bench found no failure and the reset test no unknown output, and the routed block has 0.262 ns of setup slack, 0.173 ns of hold slack, no routing violation and a sampling spread of 1.8 ps against the plan's 20 ps. These runs were not made through CI.
 
 The whole `.ci/run` of commit f29032f took about 6440 s (107 minutes) and ended with exit code 2, and its longest runs were supply_step at 46 to 56 minutes, over the 30-minute run budget and the 65-minute plan (runs/ci.md, section 9). It failed because the lock rows were not yet on the pending list, and because the planted layout fault of signoff/wr_core.toml (then a 60 um detour) no longer moved the core row past its limit on the resized core. The later commits list the lock rows and lengthen the detour to 130 um, which scratch runs of bench core show caught (0.400 LSB at tt); they were not run through CI in this session.
 
 ## 2 Running it
 
-The machine needs the SKY130 PDK under $PDK_ROOT, ngspice, Magic, Netgen, KLayout, Yosys (with read_slang), Icarus Verilog, GNU make, Python 3 with numpy and pytest, and `signoff`, the sign-off command of the project. On a fresh machine of that kind, these two commands set up and run everything:
+The machine needs the SKY130 PDK under $PDK_ROOT, ngspice, Magic, Netgen, KLayout, Yosys (with read_slang), Icarus Verilog, Verilator, the OpenROAD flow scripts under $FLOW_HOME, GNU make, Python 3 with numpy and pytest, and `signoff`, the sign-off command of the project. On a fresh machine of that kind, these two commands set up and run everything:
 
     python3 -m pip install numpy pytest
     make test
@@ -64,9 +66,11 @@ The repository holds the following.
 | Path | Content |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the generated transistor view of the front end |
-| rtl/ | the test logic in SystemVerilog |
-| benches/ | ngspice decks, their shared includes and the generated start states |
+| rtl/ | the test logic in SystemVerilog, and wr_test_logic, its front end and controller as one block |
+| benches/ | ngspice decks, their shared includes and the generated start states, and in benches/logic the logic bench and reset test |
 | edgetiming/ | the edge-timing code that reads the benches' raw files and prints their figures |
+| testlogic/ | the code that reads the logic bench's logs and the flow's reports and prints their figures |
+| flow/ | the stock flow's settings, constraints and floorplan hooks for wr_test_logic, its run script and its figures script |
 | tests/ | tests of the edge code, their cases, and the planted faults |
 | layout/ | the Magic script that draws the ring core from its schematic's sizes, and the script of its picture |
 | signoff/ | the configurations, the locked limits and the pending list |

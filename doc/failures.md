@@ -76,3 +76,12 @@ Each entry is a design failure met while building the IP, with its cause and its
 18. On the drawn core the spacing row is met at tt only. With the tap cell's true-path pull-down lengthened to 0.56 um to balance true and complement at tt, bench steady reads 0.199, 0.301, 0.348 and 0.308 LSB at tt, ss_hot, ss_cold and ff_cold (scratch runs of the committed sizes). Two causes add. The ring nodes sit 0.16 to 0.19 LSB from their places at every corner, with ring 2 about 0.12 LSB early and the nodes within a ring spread by up to 0.14 LSB, which follows the layout's coupling pattern (the fold's one-row and two-row stage wires and the climbing links) and not the grounded load. And the true-to-complement offset, near 0 at tt, moves to +0.08 LSB at ss_hot and -0.14 LSB at both cold corners: the replica at the head of the tap cell was set to track the duty of an unloaded ring node, and the loaded node's duty drifts differently with temperature. A closer tile, stage wires alike in coupling as well as length, and a replica retuned to the loaded node are the next steps.
 19. The closing-link fault no longer applied once the closing links became a subcircuit of their own, because its hunk edited lines that had changed, and once the benches simulated the extraction a schematic patch changed nothing simulated in any case. It now patches the layout script and the schematic alike. Drawing ring 3's main link as an inverting link then stopped the script with 'key "main.out" not known', because only a moved pass gate got pins; a moved middle element of either kind now does. An mcon painted over a generated device's gate contact partly overlapped the device's own contact and failed Magic's DRC (it can't abut or partly overlap between subcells), so the wire to that gate uses the contact's own metal1. The script then took each ring's link kinds from its own list while it took every link's nodes from the netlist, so the fault had to patch both files; it now reads the kinds from the netlist too, stops if a ring's five links are not of one kind, and the fault patches the schematic alone (the faulted GDS is the same shape for shape).
 20. On the resized core the planted layout fault, a 60 um detour on the stage wire into n0_0, added 2.2 fF to that node and moved the core row from 0.176 to 0.182 LSB at tt (0.162 at ss_cold), so the faults check could not have caught it. The detour is now 130 um, which adds 7.5 fF (19.3 fF on n0_0 against 10.5 to 11.8 on the others) and reads 0.400 LSB at tt and 0.327 LSB at ss_cold, with DRC and LVS still passing.
+
+## 7. Test logic and flow
+
+1. The prescaler's two toggle flops had no reset. In the Icarus reset test of the gate netlist, DIV4 stayed unknown from power-up, the count's flops went unknown once the window opened under an unknown clock, and SO carried 15 unknown count bits in the read-out. The silicon divides from any state, but no gate-level simulation could show a count. The toggle flops are now sky130_fd_sc_hd__dfrbp_1, held clear while EN is low, and both reset runs read no unknown output.
+2. Verilator runs the kit's sequential UDP tables as blocking code. With the kit's models as they are, a sampling flop's output changed in the same step as REF_CLK and the controller judged the word captured on that edge, so the logic bench saw the window one edge late (a bad first word passed, a bad word after the window failed). Icarus and a Verilator run with a plain SystemVerilog testbench judged the right words. The bench keeps the kit's flop and latch tables out by their include guards and takes nonblocking equivalents from benches/logic/kit_primitives.sv.
+3. Synthesis in the flow removed the 39 unloaded twin buffers, which would again have loaded tap 0 alone (section 3, entry 1). The twins carry a keep attribute in the RTL, and the input and twin buffers are dont_touch in the flow. The grid's global connections skip dont_touch cells, so the flow clears the flag while it builds the grid and sets it again after.
+4. In the stock placement the tap buffers and sampling flops lay apart across the block, and the tap-to-D delay ran from 139 to 253 ps at the slow corner, a sampling spread of 114 ps (52 ps at the fast corner). Each tap now has a row at the block's left edge to itself, with its pin, input buffer, twin and flop side by side and fixed, and the clock tree builder balances the 40 flops. The spread came to 1.8 ps at the slow corner (Logic runs, section 3, on the routed block with its extracted wires).
+5. With the kit's adder map, synthesis made the count's incrementer a ripple of 14 half adders, and the count missed setup at a 160 MHz DIV4 at the slow corner by 0.25 ns. Without the adder map it has 1.8 ns to spare (Logic runs, section 3).
+6. Budgeted from the TCK source with the tree propagated, the DONE output missed setup by 9 ps, because the 0.5 ns of TCK's tree delay counted against the port. The SDC now counts the output delay from TCK's mean arrival at its registers and is read again once the tree is built, and the worst setup slack is 0.262 ns (Logic runs, section 3).
