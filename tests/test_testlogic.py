@@ -65,6 +65,9 @@ def test_missing_logs_fail(tmp_path, capsys):
 # ==============================================================================
 # Slack and routing
 # ==============================================================================
+ROUTE, ANTENNA = flow.ROUTE_KEYS
+
+
 def test_slacks_read_back():
     assert flow.slacks("setup 0.512\nhold -0.031\n") == (0.512, -0.031)
 
@@ -78,9 +81,6 @@ def test_broken_slack_fails(text):
 def test_route_violations_add_drc_and_antenna():
     metrics = {ROUTE: 3, ANTENNA: 2, "detailedroute__route__drc_errors__iter:0": 78}
     assert flow.route_violations(metrics) == 5
-
-
-ROUTE, ANTENNA = flow.ROUTE_KEYS
 
 
 @pytest.mark.parametrize("metrics", [{ROUTE: 0}, {ROUTE: 0, ANTENNA: "0"}, {}])

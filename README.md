@@ -46,7 +46,7 @@ The regulator drives its follower's gate through a PMOS source follower, with a 
 
 Each block's shortest bench was run at seven crossed corners on the schematic core (runs/crossed_corners.md). The case that found a fault there, sf at -40 C, is now row spacing_sf_cold of signoff/wr_crossed.toml, on the drawn core, and is listed: the tap cell does not track a P/N skew at the cold end. The other crossed corners have not been run on the drawn core. The phase model and the jitter estimate are not built yet, so their rows are open too.
 
-The test logic has bench logic, a self-checking Verilator bench of the whole test mode with its 1024-cycle window around a reference model, and a reset test in Icarus on the gate netlist and the RTL. Bench flow runs the kit's stock OpenROAD flow on the front end and controller as one block, wr_test_logic, and reads its slack, routing violations and sampling spread at the slow and fast corners. In single runs of both benches (runs/logic.md) the bench found no failure and the reset test no unknown output, and the routed block has 0.262 ns of setup slack, 0.173 ns of hold slack, no routing violation and a sampling spread of 1.8 ps against the plan's 20 ps. These runs were not made through CI.
+The test logic has bench logic, a self-checking Verilator bench of the whole test mode with its 1024-cycle window around a reference model, and a reset test in Icarus on the gate netlist and the RTL. Bench flow runs the kit's stock OpenROAD flow on the front end and controller as one block, wr_test_logic, and reads its slack, routing violations and sampling spread at the slow and fast corners. In single runs of both benches (Logic runs, sections 1 to 3) the bench found no failure and the reset test no unknown output, and the routed block has 0.262 ns of setup slack, 0.173 ns of hold slack, no routing violation and a sampling spread of 1.8 ps against the plan's 20 ps. These runs were not made through CI.
 
 The whole `.ci/run` of commit f29032f took about 6440 s (107 minutes) and ended with exit code 2, and its longest runs were supply_step at 46 to 56 minutes, over the 30-minute run budget and the 65-minute plan (runs/ci.md, section 9). It failed because the lock rows were not yet on the pending list, and because the planted layout fault of signoff/wr_core.toml (then a 60 um detour) no longer moved the core row past its limit on the resized core. The later commits list the lock rows and lengthen the detour to 130 um, which scratch runs of bench core show caught (0.400 LSB at tt); they were not run through CI in this session.
 
