@@ -85,8 +85,9 @@ The findings, their fixes and their coverage are given in the following table.
      - Parameter WINDOW (1024 on chip), and one whole test at REF_CLK
        50 MHz read from SO in bench supply_step. To keep that run within
        the CI time, it uses WINDOW = 2 (count about 4) and TCK 200 MHz.
-     - Row test_mode (supply_step.test_ok) at every corner. The logic bench
-       of the 1024-cycle window is pending.
+     - Row test_mode (supply_step.test_ok) at every corner, and row
+       logic_bench, whose Verilator bench runs the 1024-cycle window at
+       640 MHz and REF_CLK 10 MHz (count 16384) among its cases.
    * - P6
      - If neither the model nor the transistors lock, both report the run
        length and the agreement error reads 0%.
@@ -115,7 +116,9 @@ The findings, their fixes and their coverage are given in the following table.
      - moderate
      - Sampling clock skew plus tap-to-D spread at most 20 ps, balanced
        sampling clock and equal tap routing.
-     - Pending: the flow's sampling spread and the logic bench's sampling
+     - Row sampling_spread (bench flow, at most 20 ps on the routed block
+       at the slow and fast corners), and row logic_bench, whose good words
+       at 640 MHz carry 0.4 LSB of edge mismatch and 20 ps of sampling
        offsets.
    * - S1
      - The front end's transistor view has no routed skew. A flip-flop that
@@ -123,10 +126,11 @@ The findings, their fixes and their coverage are given in the following table.
        WINDOW = 8 run passes 89% of the time and the 1024-word production
        test rejects.
      - serious
-     - Not built yet. The front end is to be placed and routed, and each
-       flip-flop's clock arrival minus tap arrival measured with extracted
-       wires at every corner, failing above 20 ps.
-     - Pending (sampling_skew).
+     - The front end and controller are placed and routed as one block by
+       the stock flow, each tap in a fixed row of its own, and each
+       flip-flop's clock arrival minus tap arrival is measured with the
+       extracted wires at the slow and fast corners.
+     - Row sampling_spread (bench flow), at most 20 ps.
    * - S2
      - The controller runs as RTL under co-simulation and draws no supply
        current, so the ground bounce of its counters and shift register is
