@@ -79,7 +79,7 @@ Each entry is a design failure met while building the IP, with its cause and its
 
 ## 7. Test logic and flow
 
-1. The prescaler's two toggle flops had no reset. In the Icarus reset test of the gate netlist, DIV4 stayed unknown from power-up, the count's flops went unknown once the window opened under an unknown clock, and SO carried 15 unknown count bits in the read-out. The silicon divides from any state, but no gate-level simulation could show a count. The toggle flops are now sky130_fd_sc_hd__dfrbp_1, held clear while EN is low, and both reset runs read no unknown output.
+1. The prescaler's two toggle flops had no reset. In the Icarus reset test of the gate netlist, DIV4 stayed unknown from power-up, the count's flops went unknown once the window opened under an unknown clock, and SO carried 15 unknown count bits in the read-out. The silicon divides from any state, but no gate-level simulation could show a count. The toggle flops are now sky130_fd_sc_hd__dfrbp_1, held clear while EN is low, and both reset runs read no unknown output. Bench supply_step, which simulates the front end as transistors, still reads 1.259% and a passing test at tt (Logic runs, section 4).
 2. Verilator runs the kit's sequential UDP tables as blocking code. With the kit's models as they are, a sampling flop's output changed in the same step as REF_CLK and the controller judged the word captured on that edge, so the logic bench saw the window one edge late (a bad first word passed, a bad word after the window failed). Icarus and a Verilator run with a plain SystemVerilog testbench judged the right words. The bench keeps the kit's flop and latch tables out by their include guards and takes nonblocking equivalents from benches/logic/kit_primitives.sv.
 3. Synthesis in the flow removed the 39 unloaded twin buffers, which would again have loaded tap 0 alone (section 3, entry 1). The twins carry a keep attribute in the RTL, and the input and twin buffers are dont_touch in the flow. The grid's global connections skip dont_touch cells, so the flow clears the flag while it builds the grid and sets it again after.
 4. In the stock placement the tap buffers and sampling flops lay apart across the block, and the tap-to-D delay ran from 139 to 253 ps at the slow corner, a sampling spread of 114 ps (52 ps at the fast corner). Each tap now has a row at the block's left edge to itself, with its pin, input buffer, twin and flop side by side and fixed, and the clock tree builder balances the 40 flops. The spread came to 1.8 ps at the slow corner (Logic runs, section 3, on the routed block with its extracted wires).

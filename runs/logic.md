@@ -59,3 +59,7 @@ The runs that shaped the flow are listed in the following table. All but the las
 The bench flow run took 6.7 CPU minutes, of which detailed routing took 247 s and global routing 90 s. Its spread parts were 1.8 ps (slow, rising taps), 1.6 ps (slow, falling), 0.9 ps (fast, rising) and 0.7 ps (fast, falling). At the slow corner the clock reaches the 40 flops between 1197.0 and 1198.0 ps after REF_CLK, and the taps reach D 137.0 to 137.9 ps after their pins (run 2). In the routed netlist the 40 input buffers and their twins are still sky130_fd_sc_hd__buf_1 and the 40 sampling flops sky130_fd_sc_hd__dfxtp_1. The stock flow removes the five clkbuf_4 branch drivers of the RTL's sampling tree and builds its own tree of clkbuf_16 cells from the clock gate, so the routed sampling tree is not the one in the transistor view of the front end.
 
 The flow's own `make lvs` fails as installed, and the routed block's GDS was not checked for DRC or LVS here.
+
+## 4. Transistor front end with the reset prescaler
+
+The toggle flops' reset changes the transistor view of the front end, which bench supply_step simulates. That bench was run once at tt by `signoff sim signoff/wiggle_ring.toml supply_step --corner tt --samples 0` on the files of commit 8d7298d, with the drawn core's extraction and the other blocks as schematics. It read period_dev_pct = 1.259 and test_ok = 1, against 1.26 and 1 in the CI run of commit f29032f, and took 33 minutes of CPU on one core. The other corners were not run.
