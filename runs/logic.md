@@ -62,4 +62,4 @@ The flow's own `make lvs` fails as installed, and the routed block's GDS was not
 
 ## 4. Transistor front end with the reset prescaler
 
-The toggle flops' reset changes the transistor view of the front end, which bench supply_step simulates. That bench was run once at tt by `signoff sim signoff/wiggle_ring.toml supply_step --corner tt --samples 0` on the files of commit 8d7298d, with the drawn core's extraction and the other blocks as schematics. It read period_dev_pct = 1.259 and test_ok = 1, against 1.26 and 1 in the CI run of commit f29032f, and took 33 minutes of CPU on one core. The other corners were not run.
+The toggle flops' reset changes the transistor view of the front end, which bench supply_step simulates. That bench was run once at tt by `signoff sim signoff/wiggle_ring.toml supply_step --corner tt --samples 0` with the front end of commit 613fa5f, with the drawn core's extraction and the other blocks as schematics. It read period_dev_pct = 1.259 and test_ok = 1, against 1.26 and 1 in the CI run of commit f29032f, and took 33 minutes of CPU on one core. The other corners were not run.
