@@ -37,7 +37,7 @@ logic-clean:
 
 # Blackbox modules are made from the kit's own subcircuit lines, so
 # write_spice lists every pin in the order the kit's SPICE expects.
-$(LOGIC_BUILD)/kit_cells.v: $(LOGIC_KIT_SPICE) | $(LOGIC_BUILD)
+$(LOGIC_BUILD)/kit_cells.v: $(LOGIC_KIT_SPICE) $(LOGIC_ROOT)/logic.mk | $(LOGIC_BUILD)
 	awk -v cells="$(LOGIC_CELLS)" ' \
 	    BEGIN { n = split(cells, c, " "); \
 	            for (i = 1; i <= n; i++) want["sky130_fd_sc_hd__" c[i]] = 1 } \
