@@ -8,7 +8,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 export TMPDIR := /tmp
 
-.PHONY: all test pytest signoff starts pending crossed clean layout picture
+.PHONY: all test pytest signoff starts pending crossed clean layout picture plots
 
 all: logic-spice logic-cosim layout
 
@@ -33,6 +33,15 @@ picture: doc/wr_core.png
 
 doc/wr_core.png: build/gds/wr_core.gds layout/wr_core_png.py
 	$(KLAYOUT) -zz -rd gds=$< -rd png=$@ -r layout/wr_core_png.py
+
+# ------------------------------------------------------------------------------
+# Datasheet curves, drawn from the raw files of a sign-off run
+# ------------------------------------------------------------------------------
+PLOT_RUN ?= build/signoff/wiggle_ring/spec
+
+plots:
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	$(PYTHON) doc/plots.py $(PLOT_RUN) doc
 
 # ------------------------------------------------------------------------------
 # Tests: the edge code's own tests, then sign-off of every configuration
