@@ -34,12 +34,14 @@ def test_truncated_binary_fails(tmp_path):
 
 
 def test_truncated_ascii_case_fails():
-    with pytest.raises(RawError, match="truncated"):
+    assert (CASES / "truncated_ascii.raw").is_file()
+    with pytest.raises(RawError, match="raw file is truncated"):
         read_raw(CASES / "truncated_ascii.raw")
 
 
 def test_garbled_header_case_fails():
-    with pytest.raises(RawError, match="garbled"):
+    assert (CASES / "garbled_header.raw").is_file()
+    with pytest.raises(RawError, match="garbled raw header line"):
         read_raw(CASES / "garbled_header.raw")
 
 
