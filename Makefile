@@ -8,9 +8,9 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 export TMPDIR := /tmp
 
-.PHONY: all test pytest signoff starts pending crossed clean layout picture
+.PHONY: all test pytest signoff starts pending crossed clean layout picture model
 
-all: logic-spice logic-cosim layout
+all: logic-spice logic-cosim layout model
 
 include logic.mk
 
@@ -33,6 +33,17 @@ picture: doc/wr_core.png
 
 doc/wr_core.png: build/gds/wr_core.gds layout/wr_core_png.py
 	$(KLAYOUT) -zz -rd gds=$< -rd png=$@ -r layout/wr_core_png.py
+
+# ------------------------------------------------------------------------------
+# Phase model: Verilog-A compiled by OpenVAF for ngspice
+# ------------------------------------------------------------------------------
+OPENVAF ?= openvaf
+
+model: build/osdi/wr_phase_ring.osdi
+
+build/osdi/wr_phase_ring.osdi: veriloga/wr_phase_ring.va
+	@mkdir -p build/osdi
+	$(OPENVAF) $< -o $@
 
 # ------------------------------------------------------------------------------
 # Tests: the edge code's own tests, then sign-off of every configuration
