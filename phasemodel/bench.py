@@ -126,13 +126,21 @@ def pulse_fits(folder, env, period_guess):
         driver_series[link.name] = coupling.waveform(time, plot[f"v({decks.driver(link.name)})"],
                                                      source_edges, *reference)
 
+    outputs = coupling.output_resistances(spice.run(
+        folder, "drivers", decks.drivers(env["SIGNOFF_HEADER"]), raw=False).read_text(errors="replace"))
+
     # the common shift is the ring's own shift times ring 0's kick weight
     differences = ring_differences(edges, period, *reference)
-    trial = coupling.pairs(links, common, driver_series, node_series, resistances, period)
-    weights = coupling.kick_weights(coupling.jacobian(trial, differences))
+
+    def fitted(ring_sensitivity):
+        return coupling.pairs(links, ring_sensitivity, driver_series, node_series, resistances,
+                              outputs, differences, period)
+
+    weights = coupling.kick_weights(coupling.jacobian(fitted(common), differences))
     ring_sensitivity = common * (1.0 / weights[0])
-    pairs = coupling.pairs(links, ring_sensitivity, driver_series, node_series, resistances, period)
+    pairs = fitted(ring_sensitivity)
     return {"pairs": pairs, "period": period, "weights": weights, "linearity": linearity,
+            "outputs": outputs,
             "differences": differences, "sensitivity": ring_sensitivity,
             "bias": noise_bias(time, plot, edges, links, reference)}
 
@@ -183,18 +191,23 @@ def slope_figures(pairs):
     return slope, margin
 
 
-def print_information(fits, model_phases, measured):
-    for (kind, lag), value in sorted(slope_figures(fits["pairs"])[0].items()):
+def print_information(fits, model_phases):
+    slopes, margin = slope_figures(fits["pairs"])
+    for (kind, lag), value in sorted(slopes.items()):
         emit(f"{kind}_slope_{lag}", value)
-    emit("reversed_margin_per_cycle", slope_figures(fits["pairs"])[1])
+    emit("reversed_margin_per_cycle", margin)
     emit("omega_rad_per_ns", 2 * np.pi / fits["period"] * 1e-9)
     emit("core_freq_mhz", 1e-6 / fits["period"])
     emit("kick_weight_ring0", fits["weights"][0])
     emit("sensitivity_linearity_pct", fits["linearity"])
-    final_model = link_lags(model_phases[-1:])[0]
+    for kind, (low, high) in sorted(fits["outputs"].items()):
+        emit(f"{kind.replace('wr_core_', '')}_driver_low_ohm", low)
+        emit(f"{kind.replace('wr_core_', '')}_driver_high_ohm", high)
+    measured = [fits["differences"][((ring - 1) % RINGS, ring)] for ring in range(RINGS)]
     for link in range(RINGS):
-        emit(f"model_lag_{link}_deg", (final_model[link] % 1.0) * 360)
         emit(f"transistor_lag_{link}_deg", (measured[link] % 1.0) * 360)
+        if model_phases is not None:
+            emit(f"model_lag_{link}_deg", (link_lags(model_phases[-1:])[0][link] % 1.0) * 360)
 
 
 # ------------------------------------------------------------------------------
@@ -202,63 +215,62 @@ def print_information(fits, model_phases, measured):
 # ------------------------------------------------------------------------------
 
 def main():
-    problems = []
+    """Print the figures; exit non-zero only when a run or a reading can't be made.
+
+    A rotation that never locks is the circuit failing what is measured, so its
+    figure is left out with the reason, which fails its row.
+    """
+    missing = []
     try:
         env = environment()
         folder = pathlib.Path(env["SIGNOFF_DIR"])
         note(f"phase_model at corner {env['SIGNOFF_CORNER']}: core alone, extracted netlist")
 
-        transistor_lock = None
         time, phases, period_guess = transistor_inphase(folder, env)
+        transistor_lock = None
         try:
             transistor_lock = lock_time(time, phases)
             emit("transistor_lock_periods", transistor_lock)
         except NoLock as error:
-            problems.append(f"transistors from the in-phase start: {error}")
+            missing.append(f"transistors from the in-phase start: {error}")
 
         fits = pulse_fits(folder, env, period_guess)
         model_lock = None
+        model_phases = None
         try:
-            model_lock, model_time, model_phases = model.inphase_lock(folder, fits["pairs"],
-                                                                     fits["period"])
+            model_lock, _, model_phases = model.inphase_lock(folder, fits["pairs"], fits["period"])
             emit("model_lock_periods", model_lock)
         except NoLock as error:
-            problems.append(f"model from the in-phase start: {error}")
-            model_phases = None
+            missing.append(f"model from the in-phase start: {error}")
 
         try:
             emit("lock_error_pct", agreement_pct(model_lock, transistor_lock))
         except NoLock as error:
-            problems.append(str(error))
+            missing.append(f"lock_error_pct: {error}")
 
         results = model.random_locks(folder, fits["pairs"], fits["period"])
         failed = [result for result in results if isinstance(result, NoLock)]
         if failed:
-            problems.append(f"{len(failed)} of {len(results)} random starts did not lock "
-                            f"(first: {failed[0]})")
+            missing.append(f"random_lock_cycles: {len(failed)} of {len(results)} random starts "
+                           f"did not lock (first: {failed[0]})")
         else:
             emit("random_lock_cycles", max(results))
 
-        try:
-            emit("period_jitter_ps", 1e12 * jitter_estimate(folder, env, fits))
-            note("period jitter is an estimate from .noise at bias points along the waveform, "
-                 "weighted by the sensitivity; ngspice has no periodic noise analysis and its "
-                 "devices are silent in transient")
-        except jitter.JitterError as error:
-            problems.append(f"jitter estimate: {error}")
-
-        measured = [fits["differences"][((ring - 1) % RINGS, ring)] for ring in range(RINGS)]
-        if model_phases is not None:
-            print_information(fits, model_phases, measured)
+        emit("period_jitter_ps", 1e12 * jitter_estimate(folder, env, fits))
+        note("period jitter is an estimate from .noise at bias points along the waveform, "
+             "weighted by the sensitivity; ngspice has no periodic noise analysis and its "
+             "devices are silent in transient")
+        print_information(fits, model_phases)
     except (BenchError, spice.SpiceError, PhaseError, sensitivity.SensitivityError,
-            coupling.CouplingError, fourier.FitError, NoLock) as error:
-        problems.append(str(error))
-
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    note(f"ngspice CPU time {(usage.ru_utime + usage.ru_stime) / 60:.1f} minutes")
-    for problem in problems:
-        note(f"no figure: {problem}")
-    return 1 if problems else 0
+            coupling.CouplingError, fourier.FitError, jitter.JitterError, ValueError) as error:
+        note(f"the bench could not finish: {error}")
+        return 1
+    finally:
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        note(f"ngspice CPU time {(usage.ru_utime + usage.ru_stime) / 60:.1f} minutes")
+        for reason in missing:
+            note(f"no figure: {reason}")
+    return 0
 
 
 if __name__ == "__main__":

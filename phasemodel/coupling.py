@@ -19,6 +19,7 @@ from .rings import STAGES, STAGE_SHIFT
 
 ORDER = 9
 GRID = 256
+RAIL = 1.8
 
 
 class CouplingError(Exception):
@@ -100,17 +101,29 @@ def waveform(time, voltage, edges, start, stop):
 # Coupling functions
 # ------------------------------------------------------------------------------
 
-def link_coupling(sensitivity, driver, node, resistance, period):
-    """Series in the ring-phase difference (source less node phase) of the rate, cycles per period.
+def link_coupling(sensitivity, driver, node, link_ohms, output_ohms, locked, period):
+    """Series in the node-phase difference (source less far node) of the rate, cycles per period.
 
-    driver is the driver output against its source node's phase and node the far
-    node against its own; sensitivity is the far ring's advance per charge.
+    driver is the driver output against its source node's phase, node the far
+    node against its own, and sensitivity the far ring's advance per charge.
+    output_ohms gives the driver's own resistance with its output low and high,
+    and locked is the node-phase difference at lock, where the recorded current
+    (driver less node, over the resistor) holds.
     """
-    current = fourier.correlation(sensitivity, driver)
-    constant = fourier.mean_product(sensitivity, node)
-    offset = np.zeros(2 * current.order + 1, dtype=complex)
-    offset[current.order] = constant
-    return (current + fourier.Series(-offset)) * (period / resistance)
+    grid = np.arange(GRID) / GRID
+    drive = driver(grid)
+    current = (drive - node(grid - locked)) / link_ohms
+
+    # The driver is a source behind its own resistance, so a far node that
+    # moves away from lock draws less current than the resistor alone allows.
+    low, high = output_ohms
+    output = low + (high - low) * np.clip(drive / RAIL, 0.0, 1.0)
+    conductance = 1.0 / (link_ohms + output)
+    source = fourier.fit(grid, conductance * (drive + output * current), ORDER)
+    load = fourier.fit(grid, conductance, ORDER)
+    node_weighted = fourier.fit(grid, sensitivity(grid) * node(grid), ORDER)
+    return (fourier.correlation(sensitivity, source)
+            + fourier.correlation(node_weighted, load) * -1.0) * period
 
 
 class Pair:
@@ -130,17 +143,22 @@ class Pair:
         return self.series.derivative()(np.asarray(difference) - self.shift)
 
 
-def pairs(links, sensitivity, drivers, nodes, resistances, period):
+def pairs(links, sensitivity, drivers, nodes, link_ohms, output_ohms, differences, period):
     """Coupling pairs from fitted driver and node waveforms.
 
-    drivers maps a link name and nodes a (ring, node) key to its series.
+    drivers maps a link name and nodes a (ring, node) key to its series,
+    link_ohms a resistor length to its resistance, output_ohms a link kind to
+    its driver's resistance (low, high), and differences a (source, target)
+    ring pair to its phase difference at lock.
     """
     grouped = {}
     for link in links:
-        if link.length not in resistances:
-            raise CouplingError(f"no resistance for a {link.length:g} um link")
+        if link.length not in link_ohms or link.kind not in output_ohms:
+            raise CouplingError(f"no resistance for link {link.name}")
+        locked = differences[(link.source[0], link.target[0])] \
+            - STAGE_SHIFT * (link.source[1] - link.target[1])
         in_node_phase = link_coupling(sensitivity, drivers[link.name], nodes[link.target],
-                                      resistances[link.length], period)
+                                      link_ohms[link.length], output_ohms[link.kind], locked, period)
         series = in_node_phase.shifted(link.polarity)
         key = (link.source[0], link.target[0])
         entry = grouped.setdefault(key, {"main": link.main, "shift": link.shift, "series": None})
@@ -149,6 +167,21 @@ def pairs(links, sensitivity, drivers, nodes, resistances, period):
         entry["series"] = series if entry["series"] is None else entry["series"] + series
     return [Pair(source, target, entry["main"], entry["series"], entry["shift"])
             for (source, target), entry in sorted(grouped.items())]
+
+
+def output_resistances(log):
+    """Driver resistance (low, high) of each link kind from the driver run's log."""
+    found = {}
+    for kind, level, ohms in re.findall(r"^driver (\S+) (\S+) (\S+)\s*$", log, re.MULTILINE):
+        found.setdefault(kind, {})["high" if float(level) > RAIL / 2 else "low"] = float(ohms)
+    result = {}
+    for kind, states in found.items():
+        if set(states) != {"low", "high"} or not all(0 < value < 1e6 for value in states.values()):
+            raise CouplingError(f"driver {kind} lacks a plausible resistance in both states: {states}")
+        result[kind] = (states["low"], states["high"])
+    if not result:
+        raise CouplingError("the driver run printed no resistance")
+    return result
 
 
 def jacobian(pairs_list, differences):

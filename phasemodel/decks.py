@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------------------
 # decks.py      ngspice decks of the phase model bench
 # ------------------------------------------------------------------------------
+import re
+
 from .rings import RINGS, STAGES
 from .spice import ROOT
 
@@ -109,6 +111,55 @@ wiggle-ring phase model: charge pulses into one ring node
 {saves(vectors)}
 run
 write pulses.raw
+.endc
+.end
+"""
+
+
+# ------------------------------------------------------------------------------
+# Link drivers alone
+# ------------------------------------------------------------------------------
+
+DRIVER_KINDS = ("wr_core_invert", "wr_core_follow", "wr_core_close")
+DRIVER_STEP = 2e-5
+
+
+def core_subcircuits():
+    """Ring stage and link subcircuits of the core schematic, without the array."""
+    text = (ROOT / "cells" / "wr_core.spice").read_text()
+    blocks = re.findall(r"^\.subckt wr_core_\w+.*?^\.ends", text, re.MULTILINE | re.DOTALL)
+    names = {block.split()[1] for block in blocks}
+    if not {"wr_core_stage", *DRIVER_KINDS} <= names:
+        raise ValueError("the core schematic lacks its stage or link subcircuits")
+    return "\n".join(blocks)
+
+
+def drivers(header):
+    """Output resistance of each link kind's last inverter, input low and high."""
+    lines = []
+    for level in (0.0, 1.8):
+        lines.append(f"alter vinput dc = {level}")
+        for kind in DRIVER_KINDS:
+            lines += [f"dc i{kind} {-DRIVER_STEP / 2:g} {DRIVER_STEP / 2:g} {DRIVER_STEP:g}",
+                      f"let resistance = (v(x{kind}.c)[1] - v(x{kind}.c)[0]) / {DRIVER_STEP:g}",
+                      f"let level = (v(x{kind}.c)[1] + v(x{kind}.c)[0]) / 2",
+                      f"echo driver {kind} $&level $&resistance"]
+    instances = "\n".join(f"x{kind} input out_{kind} vring vss {kind}\ni{kind} 0 out_{kind} dc 0"
+                          for kind in DRIVER_KINDS)
+    return f"""\
+wiggle-ring phase model: output resistance of the link drivers
+.include {header}
+{core_subcircuits()}
+
+vring  vring 0 1.8
+vss    vss   0 0
+vinput input 0 0
+
+* each driver's output, through its resistor, takes a small test current
+{instances}
+
+.control
+{chr(10).join(lines)}
 .endc
 .end
 """

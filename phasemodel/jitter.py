@@ -19,7 +19,7 @@ import re
 
 import numpy as np
 
-from . import spice
+from . import decks, spice
 from .rings import STAGES
 
 POINTS = 40
@@ -30,16 +30,6 @@ RAIL = 1.8
 
 class JitterError(Exception):
     """A noise run that does not give a density at every bias point."""
-
-
-def stage_subcircuits():
-    """Ring stage and link subcircuits of the core schematic, without the array."""
-    text = (spice.ROOT / "cells" / "wr_core.spice").read_text()
-    blocks = re.findall(r"^\.subckt (wr_core_\w+).*?^\.ends", text, re.MULTILINE | re.DOTALL)
-    if not {"wr_core_stage", "wr_core_invert", "wr_core_follow"} <= set(blocks):
-        raise JitterError("the core schematic lacks its stage or link subcircuits")
-    return "\n".join(match.group(0) for match in
-                     re.finditer(r"^\.subckt wr_core_\w+.*?^\.ends", text, re.MULTILINE | re.DOTALL))
 
 
 def deck(header, bias, incoming, outgoing):
@@ -60,7 +50,7 @@ wiggle-ring phase model: noise of a ring node along its cycle
 .include {header}
 * KLU gives wrong .noise results
 .option sparse
-{stage_subcircuits()}
+{decks.core_subcircuits()}
 .include {spice.ROOT}/cells/wr_taps.spice
 
 vring  vring 0 {RAIL}
