@@ -48,9 +48,10 @@ The findings, their fixes and their coverage are given in the following table.
      - serious
      - Skip links from every node to ring r+2, which see 18 degrees in the
        wanted mode and 198 degrees in both reversed modes.
-     - Rows lock_reversed and lock_random at every corner. The phase model
-       with H' and G' at the four uniform solutions and 200 random starts
-       (row model_random_lock) is pending.
+     - Rows lock_reversed and lock_random at every corner. Bench
+       phase_model prints H' and G' at the four uniform solutions and runs
+       200 random starts (row model_random_lock). The planted fault
+       skip_links_swapped must fail that row in the faults check.
    * - P2
      - Weak coupling turns ring frequency mismatch into a static link lag.
        With a 12-cycle lock time and 0.2% frequency sigma the spacing sigma
@@ -92,8 +93,8 @@ The findings, their fixes and their coverage are given in the following table.
        length and the agreement error reads 0%.
      - moderate
      - The agreement figure is printed only when both lock.
-     - Pending with the phase model, which must carry a unit test with a
-       no-lock input that fails.
+     - The agreement code's tests, in which a no-lock input on either
+       side must fail (tests/test_phasemodel_lock.py).
    * - P7
      - The CPU budget came to 39 to 48 minutes on 8 cores, with single runs
        over 15 minutes.
@@ -213,7 +214,8 @@ of P7.
      - Lock time interpolated to a hundredth of a period; the averaged
        model first, then an unaveraged one from the same fitted
        sensitivity.
-     - Pending with the phase model (row model_agreement).
+     - Row model_agreement, and the lock-time code's tests on known
+       trajectories. The row stays pending after three recorded attempts.
    * - R5
      - With WINDOW = 2 at 50 MHz the counter toggles for 40 ns and VIN
        edges come every 25 ns, so two rising and two falling VIN edges
@@ -231,7 +233,8 @@ of P7.
      - moderate
      - The 0.25 LSB bound applies to each link lag against its final
        value.
-     - Pending with the phase model, as R4.
+     - The lock-time code judges each link lag against its final value,
+       and its tests move one ring alone (tests/test_phasemodel_lock.py).
    * - R7
      - A layout slip that the core row catches also fails the whole
        spacing row, so a fault caught by the core row alone can't exist.

@@ -8,8 +8,10 @@ import sys
 
 import numpy as np
 
+from edgetiming.raw import RawError
+
 from . import coupling, decks, fourier, jitter, model, sensitivity, spice
-from .lock import LSB, RINGS, NoLock, agreement_pct, link_lags, lock_time, wrapped
+from .lock import RINGS, NoLock, agreement_pct, link_lags, lock_time
 from .rings import PhaseError, STAGES, STAGE_SHIFT, ring_phases
 
 INPHASE_STOP = 42e-9
@@ -129,19 +131,20 @@ def pulse_fits(folder, env, period_guess):
     outputs = coupling.output_resistances(spice.run(
         folder, "drivers", decks.drivers(env["SIGNOFF_HEADER"]), raw=False).read_text(errors="replace"))
 
-    # the common shift is the ring's own shift times ring 0's kick weight
     differences = ring_differences(edges, period, *reference)
 
     def fitted(ring_sensitivity):
         return coupling.pairs(links, ring_sensitivity, driver_series, node_series, resistances,
                               outputs, differences, period)
 
+    # The array keeps ring 0's kick weight of the ring's own shift as its common
+    # shift. The weights follow from the coupling's shape alone, so a first fit
+    # with the common shift gives them, and the second fit is the ring's own.
     weights = coupling.kick_weights(coupling.jacobian(fitted(common), differences))
     ring_sensitivity = common * (1.0 / weights[0])
     pairs = fitted(ring_sensitivity)
     return {"pairs": pairs, "period": period, "weights": weights, "linearity": linearity,
-            "outputs": outputs,
-            "differences": differences, "sensitivity": ring_sensitivity,
+            "outputs": outputs, "differences": differences, "sensitivity": ring_sensitivity,
             "bias": noise_bias(time, plot, edges, links, reference)}
 
 
@@ -262,7 +265,7 @@ def main():
              "devices are silent in transient")
         print_information(fits, model_phases)
     except (BenchError, spice.SpiceError, PhaseError, sensitivity.SensitivityError,
-            coupling.CouplingError, fourier.FitError, jitter.JitterError, ValueError) as error:
+            coupling.CouplingError, fourier.FitError, jitter.JitterError, RawError, ValueError) as error:
         note(f"the bench could not finish: {error}")
         return 1
     finally:

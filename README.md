@@ -44,18 +44,20 @@ On the drawn core the spacing row is met at tt only (0.199 LSB), and misses at s
 
 The regulator drives its follower's gate through a PMOS source follower, with a resistor in series with a smaller Miller capacitor, and in bench regulator_loop the rail comes back within 5 mV 12.8 to 29.7 ns after a 0.5 mA step (reg_settle_ns). Bench supply_step measures from the first cycle on a settled rail, and fails unless that window holds the whole test window with a rising and a falling VIN edge inside it and two of each in all. Its test runs WINDOW = 2 with REF_CLK at 50 MHz and TCK at 200 MHz. The benches feed the supplies through 1 nH and 0.2 ohm, with a 30 ohm loss resistor across each inductor. Power at ff_cold, which no row limits, is 7.54 mW.
 
-Each block's shortest bench was run at seven crossed corners on the schematic core (runs/crossed_corners.md). The case that found a fault there, sf at -40 C, is now row spacing_sf_cold of signoff/wr_crossed.toml, on the drawn core, and is listed: the tap cell does not track a P/N skew at the cold end. The other crossed corners have not been run on the drawn core. The phase model, the jitter estimate, the logic bench, the reset test, the OpenROAD flow and the sampling skew are not built yet, so their rows are open too.
+Each block's shortest bench was run at seven crossed corners on the schematic core (runs/crossed_corners.md). The case that found a fault there, sf at -40 C, is now row spacing_sf_cold of signoff/wr_crossed.toml, on the drawn core, and is listed: the tap cell does not track a P/N skew at the cold end. The other crossed corners have not been run on the drawn core. The logic bench, the reset test, the OpenROAD flow and the sampling skew are not built yet, so their rows are open too.
+
+Bench phase_model (package phasemodel/, with the Verilog-A model veriloga/wr_phase_ring.va) reduces the drawn core to one phase a ring, dθr/dt = ω + H(θr-1 − θr) + G(θr-2 − θr), after the sensitivity-function method of "Synchronizability of Distributed Clock Oscillators" (sections III and IV). One run of the extracted core alone puts small charge pulses on node n0_0 at 40 phases and reads the shift of the whole array's phase, which gives the node's sensitivity. The link waveforms of the same run, the link resistors and the link drivers' own resistance at the corner give the averaged coupling of every ring pair as a Fourier series of nine harmonics. The model, compiled by OpenVAF, runs from the in-phase start and from 200 seeded random starts, and a run of the transistors from the in-phase start gives the lock time it is compared with. The period jitter is an estimate from .noise at bias points along a ring node's cycle, weighted by the sensitivity, because ngspice has no periodic noise analysis and its devices are silent in transient. Its scratch runs of commit 4747cc5 are recorded in runs/phase_model.md. Every random start locks within 1.8 cycles and the jitter estimate is 0.25 to 0.47 ps at every corner, while row model_agreement reads 11.7 to 25.4% and misses at ff_cold, so it stays pending after three recorded attempts (Design failures, section 6).
 
 The whole `.ci/run` of commit f29032f took about 6440 s (107 minutes) and ended with exit code 2, and its longest runs were supply_step at 46 to 56 minutes, over the 30-minute run budget and the 65-minute plan (runs/ci.md, section 9). It failed because the lock rows were not yet on the pending list, and because the planted layout fault of signoff/wr_core.toml (then a 60 um detour) no longer moved the core row past its limit on the resized core. The later commits list the lock rows and lengthen the detour to 130 um, which scratch runs of bench core show caught (0.400 LSB at tt); they were not run through CI in this session.
 
 ## 2 Running it
 
-The machine needs the SKY130 PDK under $PDK_ROOT, ngspice, Magic, Netgen, KLayout, Yosys (with read_slang), Icarus Verilog, GNU make, Python 3 with numpy and pytest, and `signoff`, the sign-off command of the project. On a fresh machine of that kind, these two commands set up and run everything:
+The machine needs the SKY130 PDK under $PDK_ROOT, ngspice, Magic, Netgen, KLayout, Yosys (with read_slang), Icarus Verilog, OpenVAF, GNU make, Python 3 with numpy and pytest, and `signoff`, the sign-off command of the project. On a fresh machine of that kind, these two commands set up and run everything:
 
     python3 -m pip install numpy pytest
     make test
 
-`make test` builds the test logic's views and draws the core, runs the edge code's tests, then `signoff run` on each configuration in signoff/, and prints signoff/pending. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which CI prints. `.ci/run` is the CI entry, and calls `make test`.
+`make test` builds the test logic's views, draws the core and compiles the phase model, runs the edge code's and the phase model's tests, then `signoff run` on each configuration in signoff/, and prints signoff/pending. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which CI prints. `.ci/run` is the CI entry, and calls `make test`.
 
 ## 3 Layout of the repository
 
@@ -67,7 +69,9 @@ The repository holds the following.
 | rtl/ | the test logic in SystemVerilog |
 | benches/ | ngspice decks, their shared includes and the generated start states |
 | edgetiming/ | the edge-timing code that reads the benches' raw files and prints their figures |
-| tests/ | tests of the edge code, their cases, and the planted faults |
+| phasemodel/ | the phase_model bench: pulse run, coupling fits, model runs, lock time and jitter estimate |
+| veriloga/ | the Verilog-A phase model of one ring, compiled into build/osdi by `make model` |
+| tests/ | tests of the edge code and the phase model, their cases, and the planted faults |
 | layout/ | the Magic script that draws the ring core from its schematic's sizes, and the script of its picture |
 | signoff/ | the configurations, the locked limits and the pending list |
 | doc/ | the design review table, the design failures and a picture of the core (doc/wr_core.png, `make picture`) |
