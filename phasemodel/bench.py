@@ -11,7 +11,7 @@ import numpy as np
 from edgetiming.raw import RawError
 
 from . import coupling, decks, fourier, jitter, model, sensitivity, spice
-from .lock import RINGS, NoLock, agreement_pct, link_lags, lock_time
+from .lock import RINGS, NoLock, agreement_pct, check_rotation, link_lags, lock_time
 from .rings import PhaseError, STAGES, STAGE_SHIFT, ring_phases
 
 INPHASE_STOP = 42e-9
@@ -107,6 +107,13 @@ def pulse_fits(folder, env, period_guess):
     nodes = node_waves(plot)
 
     reference = (SETTLE_PERIODS * period_guess, pulse_list[0].time - 0.2 * period_guess)
+    edges = sensitivity.node_edges(time, nodes)
+
+    # the fits describe the array about the wanted mode, so it must hold there
+    period = sensitivity.free_running(edges, *reference)[0]
+    differences = ring_differences(edges, period, *reference)
+    check_rotation(np.array([differences[((ring - 1) % RINGS, ring)] for ring in range(RINGS)]))
+
     phases, advance, period = sensitivity.measure(time, nodes, pulse_list, reference)
     first = np.array([pulse.charge == FIRST_CHARGE for pulse in pulse_list])
     common = sensitivity.fit(phases[first], advance[first])
@@ -119,7 +126,6 @@ def pulse_fits(folder, env, period_guess):
         if not resistances[length] > 0:
             raise BenchError(f"the {length:g} um resistor probe reads {current:g} A")
 
-    edges = sensitivity.node_edges(time, nodes)
     node_series = {key: coupling.waveform(time, wave, edges[key[0] * STAGES + key[1]], *reference)
                    for key, wave in nodes.items()}
     driver_series = {}
@@ -130,8 +136,6 @@ def pulse_fits(folder, env, period_guess):
 
     outputs = coupling.output_resistances(spice.run(
         folder, "drivers", decks.drivers(env["SIGNOFF_HEADER"]), raw=False).read_text(errors="replace"))
-
-    differences = ring_differences(edges, period, *reference)
 
     def fitted(ring_sensitivity):
         return coupling.pairs(links, ring_sensitivity, driver_series, node_series, resistances,
@@ -237,7 +241,12 @@ def main():
         except NoLock as error:
             missing.append(f"transistors from the in-phase start: {error}")
 
-        fits = pulse_fits(folder, env, period_guess)
+        try:
+            fits = pulse_fits(folder, env, period_guess)
+        except NoLock as error:
+            missing.append(f"lock_error_pct, random_lock_cycles and period_jitter_ps: the pulse "
+                           f"run does not hold the wanted mode, so no model can be fitted: {error}")
+            return 0
         model_lock = None
         model_phases = None
         try:

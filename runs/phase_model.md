@@ -28,7 +28,7 @@ The model's link lags at lock lie within 1.5 degrees of the transistors' at ever
 
 ## 2. Planted skip-link fault
 
-A scratch copy of commit 64765c2 with tests/faults/skip_links_swapped.patch applied and its core redrawn passed Magic's DRC and `signoff run signoff/wr_core.toml --only drc,lvs` (DRC and LVS). Its run of bench phase_model at tt took 11.3 CPU minutes. The rings ran at 563.2 MHz with link lags of 253, 264, 273 and 290 degrees, and neither the transistors nor the model locked into the wanted rotation from the in-phase start. None of the model's 200 random starts locked, so the bench printed no lock_error_pct and no random_lock_cycles, and exited with zero.
+A scratch copy of commit 64765c2 with tests/faults/skip_links_swapped.patch applied and its core redrawn passed Magic's DRC and `signoff run signoff/wr_core.toml --only drc,lvs` (DRC and LVS). Its run of bench phase_model at tt took 11.3 CPU minutes. The rings ran at 563.2 MHz with link lags of 253, 264, 273 and 290 degrees, and the transistors did not lock into the wanted rotation from the in-phase start. That code still fitted a model, which locked from neither the in-phase start nor any of its 200 random starts. The bench now refuses to fit a model to a pulse run that does not hold the wanted mode, and read again from the same raw files it printed no lock_error_pct, random_lock_cycles or period_jitter_ps, with the reasons, and exited with zero.
 
 ## 3. Averaged model with the resistor alone
 
