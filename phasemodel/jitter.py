@@ -4,9 +4,10 @@
 """Period jitter from white device noise, weighted by the node sensitivity.
 
 ngspice has no periodic noise analysis and its devices are silent in
-transient, so this is an estimate. One ring stage with its node loads is held
-at bias points along the node's recorded cycle: its input by a source at the
-input node's voltage, its output by a noiseless 1 milliohm resistor to a
+transient, so this is an estimate. An open chain of ring stages, the stage
+under test and the next one with the node's other loads, is held at bias
+points along the node's recorded cycle: its input by a source at the input
+node's voltage, its output by a noiseless 1 milliohm resistor to a
 source at the node's voltage, and the links landing on the node from sources
 at their drivers' voltages. .noise then gives the node's short-circuit noise
 current at each point. A white current of one-sided density S(t) into a node
