@@ -110,7 +110,10 @@ def pulse_fits(folder, env, period_guess):
     edges = sensitivity.node_edges(time, nodes)
 
     # the fits describe the array about the wanted mode, so it must hold there
-    period = sensitivity.free_running(edges, *reference)[0]
+    try:
+        period = sensitivity.free_running(edges, *reference)[0]
+    except sensitivity.SensitivityError as error:
+        raise NoLock(f"the rings do not run steadily before the first pulse ({error})")
     differences = ring_differences(edges, period, *reference)
     check_rotation(np.array([differences[((ring - 1) % RINGS, ring)] for ring in range(RINGS)]))
 
@@ -233,13 +236,15 @@ def main():
         folder = pathlib.Path(env["SIGNOFF_DIR"])
         note(f"phase_model at corner {env['SIGNOFF_CORNER']}: core alone, extracted netlist")
 
-        time, phases, period_guess = transistor_inphase(folder, env)
         transistor_lock = None
         try:
+            time, phases, period_guess = transistor_inphase(folder, env)
             transistor_lock = lock_time(time, phases)
             emit("transistor_lock_periods", transistor_lock)
-        except NoLock as error:
+        except (NoLock, PhaseError) as error:
             missing.append(f"transistors from the in-phase start: {error}")
+            if isinstance(error, PhaseError):
+                return 0
 
         try:
             fits = pulse_fits(folder, env, period_guess)
