@@ -82,5 +82,7 @@ Each entry is a design failure met while building the IP, with its cause and its
 1. Row model_agreement, attempt 1 of 3. The averaged model, with each link's current taken as its driver output less its far node over the resistor, locked 0.56 to 0.60 periods after the in-phase start, against 0.71 to 0.77 periods on the extracted core, which missed 25% at ss_cold. In runs of bench phase_model at commit 67e82af it read 19.4%, 24.0%, 27.3% and 15.5% at tt, ss_hot, ss_cold and ff_cold (runs/phase_model.md, section 3). Its link lags at lock lay within 1.5 degrees of the transistors', so the fitted functions were right at lock, but in the last LSB before lock at tt the model's lags closed at about 13 to 15 per period and the transistors' at about 8.
 2. Row model_agreement, attempt 2 of 3. The unaveraged form, dθr/dt = ω + Z(θr)·i with the same fitted sensitivity and each link's fitted waveforms, was integrated in numpy (fourth-order Runge-Kutta) from the fits of the runs of entry 1, and was not built in Verilog-A. Its link lags ripple within the cycle by up to 0.5 LSB at lock, because the coupling acts at the edges, so its lock time was read both over a running mean of 0.1 period and through the ten crossings a cycle with their static offsets removed, as on the transistors. It locked at 0.62 and 0.59 periods at tt (14% and 18%) and at 0.58 and 0.57 periods at ss_cold (25% and 26%), and at ss_hot the running mean still moved by 0.52 LSB at the end of the run, so it gave no lock. It did not close the gap, and it was not kept.
 3. Row model_agreement, attempt 3 of 3. A link driver is a source behind its own resistance, which the resistor-only current of entries 1 and 2 leaves out. The last inverter of a link measures 2.3 kΩ (pull-down) and 2.8 kΩ (pull-up) at tt, and the closing links' weak pull-up 9.2 kΩ, against 9.0 kΩ for an 18 um resistor. So the resistor-only current overstated every main link's slope by about 1.3 and the closing link's more. Each link's current is now the open-circuit drive, taken from the recorded current at lock, over the resistor and the driver's resistance in series, with the driver's resistance measured at the corner. The kick weight of ring 0 rose from 0.24 to 0.27, H'(9) fell from 6.5 to 4.5 per cycle at tt, and the model locked later than the transistors: 0.86 to 0.89 periods, which read 20.8%, 17.3%, 11.7% and 25.4% at tt, ss_hot, ss_cold and ff_cold (runs/phase_model.md, section 1). The row stays pending with this best figure, 25.4% at ff_cold.
-4. The attempts bracket the transistors, and the cause of the rest of the gap was not found. A driver's current follows the far node through the resistor alone in attempt 1 and through the resistor and the settled driver resistance in attempt 3, and the transistors lie between the two. While a driver switches it is closer to a current source, which would make the model slower still, so that is not the cause. Left unchecked are the kick weights, which the model derives from its own fits and which moved the sensitivity by 11% between attempts 1 and 3, and the rings' own settling from the .ic start, which begins off their limit cycle and which a model of one phase a ring leaves out. The next step is to read the kick weights from the pulse run itself, by pulsing one node of each ring, before the link current is changed again.
+4. The attempts bracket the transistors, and the cause of the rest of the gap was not found. A driver's current follows the far node through the resistor alone in attempt 1 and through the resistor and the settled driver resistance in attempt 3, and the transistors lie between the two. While a driver switches it is closer to a current source, which would make the model slower still, so that is not the cause. Left unchecked are the kick weights, which the model derives from its own fits and which moved the sensitivity by 11% between attempts 1 and 3, and the rings' own settling from the .ic start, which begins off their limit cycle and which a model of one phase a ring leaves out. Entry 6 checked the kick weights.
 5. The bench first exited with a code other than zero whenever the rings did not lock, as it does when a run fails. signoff records such a command as erred, not failed, and its faults check counts only a row that fails. The planted skip-link fault stops the rings locking from every start, so it could never have been caught. The bench now leaves out a lock figure, with its reason, and exits with zero when the rings do not lock, so that the row fails, and it exits otherwise only when a run or a reading can't be made. It also fits no model to a pulse run that does not hold the wanted mode, because the fits describe the array about that mode.
+6. A fourth run, beyond the three attempts, checked the kick weights. Two more pulses on node 0 of each of rings 1 to 3, read against ring 0's fitted sensitivity at the same phase, gave ring 0 a weight of 0.289 at tt and 0.284 at ff_cold, against 0.271 and 0.269 from the model's own fits, with the other rings at 0.23 to 0.25. The measured weights make the ring's own sensitivity smaller still, and the model locked at 0.93 and 0.94 periods (29.2% and 32.4%), so the weights do not explain the gap either, and the bench keeps the model's own weights of attempt 3 (runs/phase_model.md, section 4).
+

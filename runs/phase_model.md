@@ -30,6 +30,8 @@ The model's link lags at lock lie within 1.5 degrees of the transistors' at ever
 
 A scratch copy of commit 64765c2 with tests/faults/skip_links_swapped.patch applied and its core redrawn passed Magic's DRC and `signoff run signoff/wr_core.toml --only drc,lvs` (DRC and LVS). Its run of bench phase_model at tt took 11.3 CPU minutes. The rings ran at 563.2 MHz with link lags of 253, 264, 273 and 290 degrees, and the transistors did not lock into the wanted rotation from the in-phase start. That code still fitted a model, which locked from neither the in-phase start nor any of its 200 random starts. The bench now refuses to fit a model to a pulse run that does not hold the wanted mode, and read again from the same raw files it printed no lock_error_pct, random_lock_cycles or period_jitter_ps, with the reasons, and exited with zero.
 
+A second copy, of commit d794eac with the patch, ran bench phase_model at ss_hot in 3.5 CPU minutes. The transistors settled with link lags of 254, 264, 272 and 290 degrees from the in-phase start, and the bench stopped with an error, because node crossings were too few before the first pulse to read the period. The faults check does not count an erred row. Commit 4b19b35 reads rings that give no steady phase as rings that do not lock, and read again from the same raw files it printed no lock figure, with the reasons, and exited with zero.
+
 ## 3. Averaged model with the resistor alone
 
 The first attempt took each link's current as its driver output less its far node over the resistor. Its runs of commit 67e82af at ss_hot, ss_cold and ff_cold, and a rerun at tt of the model steps of that code on the transistor runs of the first tt run, gave the following figures.
@@ -45,3 +47,16 @@ The first attempt took each link's current as its driver output less its far nod
 | ngspice CPU time (minutes) | | 4.9 | 6.0 | 5.5 | 7.5 |
 
 The tt run of that commit stopped at its first model run, which wrote its raw file under another name, so its model figures come from the rerun, and its CPU time covers the transistor runs alone. The unaveraged form of the second attempt was integrated in numpy from the fits of these runs, and its figures are in Design failures, section 6, entry 2.
+
+## 4. Measured kick weights
+
+A scratch version of the bench added two pulses of 2 fC on node 0 of each of rings 1 to 3 (at 0.5 and 0.96 of a cycle after the node's rising edge) and took the kick weights from them in place of the model's own. Its runs at tt and ff_cold gave the following figures, from the extracted core and the model.
+
+| Figure | tt | ff_cold |
+|---|---|---|
+| kick weights of rings 0 to 3, measured | 0.289, 0.235, 0.237, 0.240 | 0.284, 0.226, 0.241, 0.250 |
+| kick weights of rings 0 to 3, from the model's fits | 0.271, 0.241, 0.222, 0.267 | 0.269, 0.236, 0.224, 0.270 |
+| model lock (periods) | 0.93 | 0.94 |
+| lock_error_pct | 29.17 | 32.39 |
+| ngspice CPU time (minutes) | 5.8 | 5.7 |
+
