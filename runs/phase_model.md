@@ -32,6 +32,8 @@ A scratch copy of commit 64765c2 with tests/faults/skip_links_swapped.patch appl
 
 A second copy, of commit d794eac with the patch, ran bench phase_model at ss_hot in 3.5 CPU minutes. The transistors settled with link lags of 254, 264, 272 and 290 degrees from the in-phase start, and the bench stopped with an error, because node crossings were too few before the first pulse to read the period. The faults check does not count an erred row. Commit 4b19b35 reads rings that give no steady phase as rings that do not lock, and read again from the same raw files it printed no lock figure, with the reasons, and exited with zero.
 
+A third copy, of commit 94077ca with the patch, ran bench phase_model at ff_cold in 7.0 CPU minutes. The transistors and the pulse run settled with link lags of 252, 265, 274 and 290 degrees, the bench printed none of the three rows' figures, with the reasons, and exited with zero, and `signoff sim` reported each row as not measured because its line was not printed. The unfaulted bench of the same commit read 20.83%, 1.73 cycles and 0.334 ps at tt in 6.1 CPU minutes, as in section 1.
+
 ## 3. Averaged model with the resistor alone
 
 The first attempt took each link's current as its driver output less its far node over the resistor. Its runs of commit 67e82af at ss_hot, ss_cold and ff_cold, and a rerun at tt of the model steps of that code on the transistor runs of the first tt run, gave the following figures.
