@@ -145,8 +145,9 @@ The findings, their fixes and their coverage are given in the following table.
        and a ring at 880 MHz reads as a good part at 240 MHz.
      - serious
      - The count has 15 bits and saturates at 32767, and SO shifts 16 bits.
-     - The edge code's test of a 16384 count. A logic bench case at 640 MHz
-       with REF_CLK 10 MHz is pending with the logic bench.
+     - The edge code's test of a 16384 count, and row logic_bench, whose
+       Verilator bench reads a count of 16384 at 640 MHz with REF_CLK
+       10 MHz and checks that it does not wrap.
    * - S4
      - At power-up the OTA saturates and drives the follower's gate high,
        and the rail can overshoot past 1.95 V while start_ns still passes.
