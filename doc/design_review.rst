@@ -153,8 +153,10 @@ The findings, their fixes and their coverage are given in the following table.
        and the rail can overshoot past 1.95 V while start_ns still passes.
      - serious
      - The regulator limits the gate's slew and feeds the rail slope
-       forward through the divider. Bench powerup prints no start_ns when
-       the rail peaks above 1.95 V.
+       forward through the divider, which keeps the rail under 1.95 V for
+       bench powerup's 100 ns VIN ramp. A VIN ramp of about 1 us takes the
+       rail above 1.95 V at ss_hot and at ff, 125 C. Bench powerup prints
+       no start_ns when the rail peaks above 1.95 V.
      - Row startup and row startup_overshoot (powerup.vring_peak_v at most
        1.95 V) at every corner.
 

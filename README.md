@@ -1,6 +1,8 @@
 # wiggle-ring
 
-wiggle-ring is a transistor-level multiphase clock IP on SKY130 for the high-resolution digital PWM of a multiphase buck controller. Four coupled 5-stage CMOS inverter rings run at 400 MHz and give 40 phases 9 degrees apart, so adjacent taps are 62.5 ps apart, a quarter of one gate delay. One-way resistive links from each ring to the next hold adjacent rings a quarter of a stage apart, and weaker skip links to the ring after next leave that rotation as the only stable one. A regulator makes the 1.8 V ring rail from a 3.0 to 3.6 V input, an array of tap cells brings the 40 phases out as the PWM comparator would load them, and a test mode in SystemVerilog checks the phases and counts the frequency for the production tester.
+wiggle-ring is a transistor-level multiphase clock IP on SKY130 for the high-resolution digital PWM of a multiphase buck controller. Four coupled 5-stage CMOS inverter rings run at about 310 MHz at the typical corner (252 to 378 MHz over the corners, on the extracted core in section 1) and give 40 phases 9 degrees apart, so adjacent taps are about 81 ps apart, a quarter of one gate delay. One-way resistive links from each ring to the next hold adjacent rings a quarter of a stage apart, and weaker skip links to the ring after next leave that rotation as the only stable one.
+
+A regulator makes the 1.8 V ring rail from a 3.0 to 3.6 V input. VREF is 1.2 V and comes from outside the IP. The rail is 1.5 times VREF, and every figure is for VREF = 1.2 V. An array of tap cells brings the 40 phases out as the PWM comparator would load them. The rising tap edges are the timed ones. The falling edges are not evenly spaced, and no row holds them. A test mode in SystemVerilog checks the phases and counts the frequency for the production tester.
 
 ```
  VREF ──►┌──────────┐ VRING  ┌──────────────────────────────────┐ 20 nodes ┌──────────┐ TAP[39:0]
@@ -42,11 +44,11 @@ Every bench of signoff/wiggle_ring.toml now simulates the drawn core: the core's
 
 On the drawn core the spacing row is met at tt only (0.199 LSB), and misses at ss_hot, ss_cold and ff_cold (0.301 to 0.348 LSB). The ring nodes sit 0.16 to 0.19 LSB from their places at every corner, following the layout's coupling pattern, and the tap cells' true-to-complement offset moves from +0.08 LSB hot to -0.14 LSB cold, because their replica was set for an unloaded node (Design failures, section 5, entry 18). The lock benches count a cycle as locked only when every spacing is within 0.25 LSB, so they give no figure at those three corners either, while at tt every start locks in 1 to 2 cycles. In the mismatch run 19 of the 20 samples are within 0.4 LSB and one reads 0.510 LSB (runs/mismatch.md, section 7). The rows spacing, spacing_mismatch, lock_inphase, lock_reversed and lock_random are therefore listed in signoff/pending with these figures. On the schematic core of commit ade5add, with no wire, every one of them was met.
 
-The regulator drives its follower's gate through a PMOS source follower, with a resistor in series with a smaller Miller capacitor, and in bench regulator_loop the rail comes back within 5 mV 12.8 to 29.7 ns after a 0.5 mA step (reg_settle_ns). Bench supply_step measures from the first cycle on a settled rail, and fails unless that window holds the whole test window with a rising and a falling VIN edge inside it and two of each in all. Its test runs WINDOW = 2 with REF_CLK at 50 MHz and TCK at 200 MHz. The benches feed the supplies through 1 nH and 0.2 ohm, with a 30 ohm loss resistor across each inductor. Power at ff_cold, which no row limits, is 7.54 mW.
+The regulator drives its follower's gate through a PMOS source follower, with a resistor in series with a smaller Miller capacitor, and in bench regulator_loop the rail comes back within 5 mV 12.8 to 29.7 ns after a 0.5 mA step (reg_settle_ns). The start-up figures are for bench powerup's 100 ns VIN ramp, with VREF already up. A VIN ramp of about 1 us takes the rail above 1.95 V at ss_hot and at ff, 125 C. Bench supply_step measures from the first cycle on a settled rail, and fails unless that window holds the whole test window with a rising and a falling VIN edge inside it and two of each in all. Its test runs WINDOW = 2 with REF_CLK at 50 MHz and TCK at 200 MHz. The benches feed the supplies through 1 nH and 0.2 ohm, with a 30 ohm loss resistor across each inductor. Power at ff_cold, which no row limits, is 7.54 mW.
 
 Each block's shortest bench was run at seven crossed corners on the schematic core (runs/crossed_corners.md). The case that found a fault there, sf at -40 C, is now row spacing_sf_cold of signoff/wr_crossed.toml, on the drawn core, and is listed: the tap cell does not track a P/N skew at the cold end. The other crossed corners have not been run on the drawn core.
 
-The test logic has bench logic, a self-checking Verilator bench of the whole test mode with its 1024-cycle window around a reference model, and a reset test in Icarus on the gate netlist and the RTL. Bench flow runs the kit's stock OpenROAD flow on the front end and controller as one block, wr_test_logic, and reads its slack, routing violations and sampling spread at the slow and fast corners. In single runs of both benches (Logic runs, sections 1 to 3) the bench found no failure and the reset test no unknown output, and the routed block has 0.262 ns of setup slack, 0.173 ns of hold slack, no routing violation and a sampling spread of 1.8 ps against the plan's 20 ps. These runs were not made through CI.
+On the chip the test runs WINDOW = 1024. REF_CLK must run between 10 and 50 MHz, the rates that the logic bench and bench supply_step use, and TCK at most 200 MHz. A slower REF_CLK can saturate the 15-bit count of a good part. The test logic has bench logic, a self-checking Verilator bench of the whole test mode with its 1024-cycle window around a reference model, and a reset test in Icarus on the gate netlist and the RTL. Bench flow runs the kit's stock OpenROAD flow on the front end and controller as one block, wr_test_logic, and reads its slack, routing violations and sampling spread at the slow and fast corners. In single runs of both benches (Logic runs, sections 1 to 3) the bench found no failure and the reset test no unknown output, and the routed block has 0.262 ns of setup slack, 0.173 ns of hold slack, no routing violation and a sampling spread of 1.8 ps against the plan's 20 ps. These runs were not made through CI.
 
 Bench phase_model (package phasemodel/, with the Verilog-A model veriloga/wr_phase_ring.va) reduces the drawn core to one phase a ring, dθr/dt = ω + H(θr-1 − θr) + G(θr-2 − θr), after the sensitivity-function method of "Synchronizability of Distributed Clock Oscillators" (sections III and IV). One run of the extracted core alone puts small charge pulses on node n0_0 at 40 phases and reads the shift of the whole array's phase, which gives the node's sensitivity. The link waveforms of the same run, the link resistors and the link drivers' own resistance at the corner give the averaged coupling of every ring pair as a Fourier series of nine harmonics. The model, compiled by OpenVAF, runs from the in-phase start and from 200 seeded random starts, and a run of the transistors from the in-phase start gives the lock time it is compared with. The period jitter is an estimate from .noise at bias points along a ring node's cycle, weighted by the sensitivity, because ngspice has no periodic noise analysis and its devices are silent in transient. Its scratch runs of commit 4747cc5 are recorded in runs/phase_model.md. Every random start locks within 1.8 cycles and the jitter estimate is 0.25 to 0.47 ps at every corner, while row model_agreement reads 11.7 to 25.4% and misses at ff_cold, so it stays pending after three recorded attempts (Design failures, section 6).
 
