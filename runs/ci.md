@@ -121,3 +121,31 @@ The benches were cut for CPU time in commit d49dda4 (Design failures, section 4,
 | core (signoff/wr_core.toml) | 68 | 57 | 0.178 LSB (0.176), 309.5 MHz (309.8) |
 
 Every bench but regulator_loop, whose time is mostly its AC runs, takes 20 to 47% less. The expansion of the netlist costs about 20 s of every steady run and about 140 s of every supply_step run before the first time point, because ngspice's subcircuit expansion grows faster than the device count (2300 devices in supply_step against 820 in steady). At ss_hot and ff_cold, bench steady took 102 and 100 s and bench lock_inphase 228 and 144 s; the lock runs there go to their 60 cycles, because no cycle is locked on the drawn core at those corners (signoff/pending). From these times the spec check of signoff/wiggle_ring.toml should need about 190 CPU minutes, with supply_step the longest run at about 17 minutes. The whole `.ci/run` has not been run on this commit.
+
+## 11. Commit 1e3c357
+
+This commit changed only the README and the design review. `.ci/run` ran on a clean clone with an empty HOME (and the machine's PATH, PDK_ROOT, PDK, FLOW_HOME and PYTHON_EXE), on this project's 8-core machine, from 05:54 to 06:40 (UTC, 2026-12-22). A first start of the same run on a clone outside the project's folder, which had no lock to compare, was stopped after about a minute, and up to four of its ngspice runs shared the machine for the first three minutes of this run. It ended with exit code 0. signoff/wiggle_ring.toml ended SIGNOFF OPEN: rows spacing, spacing_mismatch, lock_inphase, lock_reversed, lock_random and model_agreement failed and are on the pending list, and its faults check caught all three planted faults. signoff/wr_core.toml ended SIGNOFF PASS and signoff/wr_crossed.toml SIGNOFF OPEN (row spacing_sf_cold, on the pending list).
+
+| Stage | Wall time |
+|---|---|
+| whole `.ci/run` | 2745 s |
+| spec check of signoff/wiggle_ring.toml | 1827 s |
+| faults check of signoff/wiggle_ring.toml | 747 s |
+| supply_step at ff_cold, the longest run | 23.5 min |
+
+The CPU minutes of each bench, taken from each run's deck and log times (one thread a run), are given in the following table.
+
+| Configuration | Bench | Runs | CPU minutes | Longest run (min) |
+|---|---|---|---|---|
+| wiggle_ring | steady (4 corners and 20 samples) | 24 | 38 | 2.3 |
+| wiggle_ring | lock_inphase | 4 | 13 | 3.9 |
+| wiggle_ring | lock_reversed | 4 | 12 | 3.9 |
+| wiggle_ring | lock_random | 4 | 11 | 3.7 |
+| wiggle_ring | powerup | 4 | 33 | 9.6 |
+| wiggle_ring | regulator_loop | 4 | 9 | 2.7 |
+| wiggle_ring | supply_step | 4 | 73 | 23.5 |
+| wiggle_ring | phase_model | 4 | 23 | 6.6 |
+| wiggle_ring | logic | 1 | 0.8 | 0.8 |
+| wiggle_ring | flow | 1 | 4.8 | 4.8 |
+
+The longest run is within the 30-minute run budget and the whole `.ci/run` within the plan's 65 minutes. The README's table comes from the CI run of commit f29032f, before the benches were cut for CPU time (section 10), and this run printed slightly different figures for several of its rows: freq 309.7, 251.9, 289.8 and 377.5 MHz at tt, ss_hot, ss_cold and ff_cold (310.1, 252.2, 290.1 and 378.0), spacing 0.1975, 0.299, 0.352 and 0.312 LSB (0.199, 0.301, 0.348 and 0.308), spacing_mismatch 0.5077 LSB at sample 18 (0.510), supply_step 1.26, 1.213, 1.646 and 1.016% (1.26, 1.23, 1.67 and 1.04), startup 71.29, 109.9 and 40.79 ns at tt, ss_hot and ff_cold (71.4, 109.7 and 40.9), startup_overshoot 1.802 V at ff_cold (1.803) and spacing_sf_cold 0.4292 LSB (0.424). No row changed its verdict. Power (5.882 mW), the regulator margins, the model rows and the logic and flow rows printed the table's figures.
