@@ -48,7 +48,7 @@ The regulator drives its follower's gate through a PMOS source follower, with a 
 
 Each block's shortest bench was run at seven crossed corners on the schematic core (runs/crossed_corners.md). The case that found a fault there, sf at -40 C, is now row spacing_sf_cold of signoff/wr_crossed.toml, on the drawn core, and is listed: the tap cell does not track a P/N skew at the cold end. The other crossed corners have not been run on the drawn core.
 
-On the chip the test runs WINDOW = 1024. REF_CLK must run between 10 and 50 MHz, the rates that the logic bench and bench supply_step use, and TCK at most 200 MHz. A slower REF_CLK can saturate the 15-bit count of a good part. The test logic has bench logic, a self-checking Verilator bench of the whole test mode with its 1024-cycle window around a reference model, and a reset test in Icarus on the gate netlist and the RTL. Bench flow runs the kit's stock OpenROAD flow on the front end and controller as one block, wr_test_logic, and reads its slack, routing violations and sampling spread at the slow and fast corners. In single runs of both benches (Logic runs, sections 1 to 3) the bench found no failure and the reset test no unknown output, and the routed block has 0.262 ns of setup slack, 0.173 ns of hold slack, no routing violation and a sampling spread of 1.8 ps against the plan's 20 ps. These runs were not made through CI.
+REF_CLK must run between 10 and 50 MHz, the rates that the logic bench and bench supply_step use, and TCK at most 200 MHz. A slower REF_CLK can saturate the 15-bit count of a good part. The test logic has bench logic, a self-checking Verilator bench of the whole test mode with its 1024-cycle window around a reference model, and a reset test in Icarus on the gate netlist and the RTL. Bench flow runs the kit's stock OpenROAD flow on the front end and controller as one block, wr_test_logic, and reads its slack, routing violations and sampling spread at the slow and fast corners. In single runs of both benches (Logic runs, sections 1 to 3) the bench found no failure and the reset test no unknown output, and the routed block has 0.262 ns of setup slack, 0.173 ns of hold slack, no routing violation and a sampling spread of 1.8 ps against the plan's 20 ps. These runs were not made through CI.
 
 Bench phase_model (package phasemodel/, with the Verilog-A model veriloga/wr_phase_ring.va) reduces the drawn core to one phase a ring, dθr/dt = ω + H(θr-1 − θr) + G(θr-2 − θr), after the sensitivity-function method of "Synchronizability of Distributed Clock Oscillators" (sections III and IV). One run of the extracted core alone puts small charge pulses on node n0_0 at 40 phases and reads the shift of the whole array's phase, which gives the node's sensitivity. The link waveforms of the same run, the link resistors and the link drivers' own resistance at the corner give the averaged coupling of every ring pair as a Fourier series of nine harmonics. The model, compiled by OpenVAF, runs from the in-phase start and from 200 seeded random starts, and a run of the transistors from the in-phase start gives the lock time it is compared with. The period jitter is an estimate from .noise at bias points along a ring node's cycle, weighted by the sensitivity, because ngspice has no periodic noise analysis and its devices are silent in transient. Its scratch runs of commit 4747cc5 are recorded in runs/phase_model.md. Every random start locks within 1.8 cycles and the jitter estimate is 0.25 to 0.47 ps at every corner, while row model_agreement reads 11.7 to 25.4% and misses at ff_cold, so it stays pending after three recorded attempts (Design failures, section 6).
 
