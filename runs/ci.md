@@ -149,3 +149,24 @@ The CPU minutes of each bench, taken from each run's deck and log times (one thr
 | wiggle_ring | flow | 1 | 4.8 | 4.8 |
 
 The longest run is within the 30-minute run budget and the whole `.ci/run` within the plan's 65 minutes. The README's table comes from the CI run of commit f29032f, before the benches were cut for CPU time (section 10), and this run printed slightly different figures for several of its rows: freq 309.7, 251.9, 289.8 and 377.5 MHz at tt, ss_hot, ss_cold and ff_cold (310.1, 252.2, 290.1 and 378.0), spacing 0.1975, 0.299, 0.352 and 0.312 LSB (0.199, 0.301, 0.348 and 0.308), spacing_mismatch 0.5077 LSB at sample 18 (0.510), supply_step 1.26, 1.213, 1.646 and 1.016% (1.26, 1.23, 1.67 and 1.04), startup 71.29, 109.9 and 40.79 ns at tt, ss_hot and ff_cold (71.4, 109.7 and 40.9), startup_overshoot 1.802 V at ff_cold (1.803) and spacing_sf_cold 0.4292 LSB (0.424). No row changed its verdict. Power (5.882 mW), the regulator margins, the model rows and the logic and flow rows printed the table's figures.
+
+## 12. Commit 2096998
+
+This commit adds a pending row for the matched core, which is not drawn yet, and removes a repeated sentence from the README. `.ci/run` ran on a clean clone with an empty HOME (and the machine's PATH, PDK_ROOT, PDK, FLOW_HOME and PYTHON_EXE), on this project's 8-core machine with nothing else running, from 06:48 to 07:33 (UTC, 2026-12-22). It ended with exit code 0, with the same verdicts as the run of section 11 and the same figures for every row compared (freq, spacing, supply_step and startup at the four corners). The whole `.ci/run` took 2700 s, the spec check of signoff/wiggle_ring.toml 1612 s and its faults check 903 s.
+
+The CPU minutes of each bench, taken from each run's deck and log times (one thread a run), are given in the following table.
+
+| Configuration | Bench | Runs | CPU minutes | Longest run (min) |
+|---|---|---|---|---|
+| wiggle_ring | steady (4 corners and 20 samples) | 24 | 33 | 1.7 |
+| wiggle_ring | lock_inphase | 4 | 13 | 4.3 |
+| wiggle_ring | lock_reversed | 4 | 14 | 4.9 |
+| wiggle_ring | lock_random | 4 | 15 | 4.5 |
+| wiggle_ring | powerup | 4 | 21 | 5.9 |
+| wiggle_ring | regulator_loop | 4 | 8 | 2.5 |
+| wiggle_ring | supply_step | 4 | 61 | 20.5 |
+| wiggle_ring | phase_model | 4 | 19 | 6.2 |
+| wiggle_ring | logic | 1 | 0.9 | 0.9 |
+| wiggle_ring | flow | 1 | 5.1 | 5.1 |
+
+The longest run, supply_step at ff_cold, took 20.5 minutes.
